@@ -1,0 +1,147 @@
+hesfuse access bench: read request to valid DOUT at the shortest working t_SAE
+* Bits 0 and 1 have the true fuse at 2.5 kohm, bits 2 and 3 at 50 kohm, bits 4 and 5
+* the complement fuse at 2.5 kohm and bits 6 and 7 at 50 kohm, so DOUT = 0x0F. Every
+* latch starts at the wrong value. t_SAE is bisected between 20 and 250 ns for the
+* shortest value at which every bit reads right with its sense-node difference within
+* 10% of the one at 250 ns. The second condition matters: while PRE still holds the bit
+* lines, a fraction of a millivolt separates SL and SLB, which a nominal amplifier
+* with no offset resolves but a real one does not.
+
+.include hesfuse_harness.inc
+
+.param fuse_r_t0 = 2.5k fuse_r_t1 = 2.5k fuse_r_t2 = 50k fuse_r_t3 = 50k
+.param fuse_r_c4 = 2.5k fuse_r_c5 = 2.5k fuse_r_c6 = 50k fuse_r_c7 = 50k
+.param t_start = 10n
+.csparam t_begin = {t_start} supply = {vdd}
+
+Vvdd VDD 0 {vdd}
+Vfs fsource_drv 0 0
+Vrd rd_drv 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})
+Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)
+Vmrg mrg_drv 0 0
+Vpgm pgm_drv 0 0
+Vdin din_drv 0 0
+Va0 a0_drv 0 0
+Va1 a1_drv 0 0
+Va2 a2_drv 0 0
+
+.ic v(xdut.xcp0.xsaA.q)=0 v(xdut.xcp0.xsaA.qb)={vdd} v(xdut.xcp0.xsaB.q)=0 v(xdut.xcp0.xsaB.qb)={vdd}
+.ic v(xdut.xcp1.xsaA.q)=0 v(xdut.xcp1.xsaA.qb)={vdd} v(xdut.xcp1.xsaB.q)=0 v(xdut.xcp1.xsaB.qb)={vdd}
+.ic v(xdut.xcp2.xsaA.q)={vdd} v(xdut.xcp2.xsaA.qb)=0 v(xdut.xcp2.xsaB.q)={vdd} v(xdut.xcp2.xsaB.qb)=0
+.ic v(xdut.xcp3.xsaA.q)={vdd} v(xdut.xcp3.xsaA.qb)=0 v(xdut.xcp3.xsaB.q)={vdd} v(xdut.xcp3.xsaB.qb)=0
+
+.control
+set num_threads=1
+compose expected values 1 1 1 1 0 0 0 0
+let low = 20n
+let high = 250n
+let best_sae = 0
+let step = 0
+while step < 7
+  * the longest t_SAE first, then bisection
+  if step = 0
+    let sae = high
+  else
+    let sae = (low + high)/2
+  end
+  let t_fall = t_begin + sae
+  let t_low = t_fall + 1n
+  let t_stop = t_fall + 40n
+  alter @vse[pwl] = [ 0 $&supply $&t_fall $&supply $&t_low 0 ]
+  tran 0.5n $&t_stop
+  let last = length(time) - 1
+  let half = v(vdd)[last]/2
+  let d = vector(8)
+  let d[0] = v(dout0)[last]
+  let d[1] = v(dout1)[last]
+  let d[2] = v(dout2)[last]
+  let d[3] = v(dout3)[last]
+  let d[4] = v(dout4)[last]
+  let d[5] = v(dout5)[last]
+  let d[6] = v(dout6)[last]
+  let d[7] = v(dout7)[last]
+  let wrong = 8*mean(abs(pos(d - half) - expected))
+
+  * sense-node difference of each bit at the sense edge
+  let developed = vector(8)
+  let s = abs(v(xdut.xcp0.sla) - v(xdut.xcp0.slba))
+  meas tran s_bit find s at=$&t_fall
+  let developed[0] = s_bit
+  let s = abs(v(xdut.xcp0.slb) - v(xdut.xcp0.slbb))
+  meas tran s_bit find s at=$&t_fall
+  let developed[1] = s_bit
+  let s = abs(v(xdut.xcp1.sla) - v(xdut.xcp1.slba))
+  meas tran s_bit find s at=$&t_fall
+  let developed[2] = s_bit
+  let s = abs(v(xdut.xcp1.slb) - v(xdut.xcp1.slbb))
+  meas tran s_bit find s at=$&t_fall
+  let developed[3] = s_bit
+  let s = abs(v(xdut.xcp2.sla) - v(xdut.xcp2.slba))
+  meas tran s_bit find s at=$&t_fall
+  let developed[4] = s_bit
+  let s = abs(v(xdut.xcp2.slb) - v(xdut.xcp2.slbb))
+  meas tran s_bit find s at=$&t_fall
+  let developed[5] = s_bit
+  let s = abs(v(xdut.xcp3.sla) - v(xdut.xcp3.slba))
+  meas tran s_bit find s at=$&t_fall
+  let developed[6] = s_bit
+  let s = abs(v(xdut.xcp3.slb) - v(xdut.xcp3.slbb))
+  meas tran s_bit find s at=$&t_fall
+  let developed[7] = s_bit
+  if step = 0
+    let settled = developed
+  end
+  let short = 8*mean(pos(0.9*settled - developed))
+  let right = (1 - pos(wrong - 0.5))*(1 - pos(short - 0.5))
+  if right > 0.5
+
+    * RD at 50% to the last DOUT at 50%
+    meas tran t_rd when v(rd)=$&half rise=1
+    meas tran t0 when v(dout0)=$&half cross=1
+    meas tran t1 when v(dout1)=$&half cross=1
+    meas tran t2 when v(dout2)=$&half cross=1
+    meas tran t3 when v(dout3)=$&half cross=1
+    meas tran t4 when v(dout4)=$&half cross=1
+    meas tran t5 when v(dout5)=$&half cross=1
+    meas tran t6 when v(dout6)=$&half cross=1
+    meas tran t7 when v(dout7)=$&half cross=1
+    let access = max(max(max(t0, t1), max(t2, t3)), max(max(t4, t5), max(t6, t7))) - t_rd
+
+    * VBP when PRE lets go, against its value at the sense edge
+    meas tran t_pre when v(xdut.pre)=$&half fall=1
+    meas tran vbp_pre find v(xdut.vbp) at=$&t_pre
+    meas tran vbp_sense find v(xdut.vbp) at=$&t_fall
+    let vbp_error = 100*abs(vbp_pre - vbp_sense)/(v(vdd)[last] - vbp_sense)
+  end
+  set plotname = $curplot
+  setplot const
+  let read_right = {$plotname}.right
+  if step = 0
+    let settled = {$plotname}.settled
+  end
+  if read_right > 0.5
+    let high = sae
+    let best_sae = sae
+    let best_access = {$plotname}.access
+    let best_vbp = {$plotname}.vbp_error
+  else
+    if step = 0
+      echo "access: a bit reads wrong even at t_SAE 250 ns"
+      destroy $plotname
+      break
+    end
+    let low = sae
+  end
+  destroy $plotname
+  let step = step + 1
+end
+if best_sae > 0
+  let t_access_ns = best_access*1e9
+  let t_sae_min_ns = best_sae*1e9
+  let vbp_error_pct = best_vbp
+  echo "t_access_ns = $&t_access_ns"
+  echo "t_sae_min_ns = $&t_sae_min_ns"
+  echo "vbp_error_pct = $&vbp_error_pct"
+end
+.endc
+.end

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while the first release was built, with its cause and the
+fix now in the design. Every figure is from a schematic simulation in ngspice 45, made
+with ``signoff sim`` on the bench and at the corner that the entry names, or on a copy of
+that bench's deck cut down to the part in question.
+
+Read path
+---------
+
+**Read-end kick through the intact fuse (fusepeak bench, ff, -40 C).** The bench found 41 uA in
+an intact fuse at the end of a normal read. PRE and LDENB switched in about 0.3 ns, and the
+overlap capacitance of the precharge devices and load switches put the edge straight onto
+BL and SL while RWL was still high. Slew-limited final stages (``hesfuse_ctrl_slewinv``)
+brought it to 18 uA. The rest came from the Miller kick of a fast edge into the slow
+stage, which pulled PRE and LDENB 0.2 V below VSS, so the stage before it is slow too.
+
+**Margin-read end through the intact fuse (fusepeak bench, ff, -40 C).** With the reference in series with the
+intact side, SLB sits about 0.1 V above BLB. Closing the bypass together with PRE dumped
+that charge through MR into the intact fuse, 69 uA. The bypass now closes only once RWL
+has fallen below about 0.5 V.
+
+**Access read right before the bit lines were released (access bench, tt).** While PRE still holds the bit
+lines, the 10 uA of each load splits between the precharge device and the fuse path, so
+SL and SLB differ by about 0.3 mV. The nominal amplifier has no offset and resolved it, so
+the access bench reported reads 10 ns before PRE let go. A read now counts only if every
+bit also has its sense-node difference within 10% of its settled value.
+
+**Sense amplifier biased by its own last result (block decks of the sense amplifier).** The SR latch loaded the StrongARM
+outputs unequally, depending on what it held. Two equal inverters now sit between them.
+Releasing the input-pair drains together with the tail dipped them 0.55 V below VSS, so
+they are released three stages later. A capacitive push on the floating input gates,
+tried to help the 0.5 V common mode at ss and sf, raised the offset to about 14 mV sigma
+and was removed.
+
+**Bias start-up (block decks of the bias and loads).** A 1 um input switch left the mirror gate starved at ss, -40 C and cost
+20 ns of start-up, so it is 4 um. A single 8.4 um mirror output fell in another model bin
+and gave 25% less current at sf, so the output is ten separate units. A 6 um bypass switch
+had 177 ohm at fs, 105 C, so it is 10 um.
+
+Program path
+------------
+
+**Decode leakage (block decks of the PD driver).** Minimum-length decode gates in ``hesfuse_pddrv`` leaked 0.49 nA each at
+tt, so the gates use L 0.3 um (10 pA).
+
+Models and benches
+------------------
+
+**Fuse model overflow (access bench, sf, -40 C).** A wild Newton iterate gave the fuse a resistance of
+1e254 ohm, and the derivative of its current overflowed. The resistance is clamped to
+1 ohm to 10 Mohm inside the current expression.
+
+**Trip bench CPU (trip bench, tt).** Re-parsing the netlist for every read cost 4.6 s and a read at 0.1 ns
+steps 11 s, so a trip run took about 470 CPU-s. The fuse starting resistance is now a
+source inside the fuse model, altered between reads, the step is 1 ns and each search is
+seven bisection reads. In the whole sign-off run of 2026-12-23 on a clean clone a trip run took
+82 s at tt on average and 181 to 278 s at the other corners (419 s at most, sf).
+
+**Standby read as 195 uA (power bench, tt).** The trapezoidal rule rings point to point in the current of
+an ideal supply with no decoupling, so the mean of its magnitude measured the ringing. The
+power bench now takes each pin's mean current and then its magnitude (7 nA at tt).
+
+**Unselected current counted the last selected fuse (program bench, tt, -40 C).** A fuse that has just been
+deselected recharges its FN node for some tens of ns, and the first program bench counted
+that 8 uA as unselected current. Each window now opens 10 ns before its own PGM pulse.
+
+**Macro bench counted a low DOUT as a failed measurement (macro bench, tt).** A DOUT at -30 uV was taken for
+the failed-measure marker. The marker is now -1000 V.

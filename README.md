@@ -1,0 +1,120 @@
+# hesfuse
+
+hesfuse is an 8-bit differential-paired eFuse OTP hard macro for SKY130 (sky130A). It holds
+the production trim word of an optical-link transceiver, such as the laser-driver bias and
+receiver offset codes, and is read once after power-up. Each bit is a pair of dual-port
+fuse cells, one blown and its twin intact, compared by a sense amplifier at 10 uA a bit
+line, so a partly healed fuse still reads right.
+
+The design follows the differential paired cell, dual-port cell, VPP switch, PD driver and
+precharge-to-VSS scheme of Jang et al., "Design of an 8 bit differential paired eFuse OTP
+memory IP reducing sensing resistance", Journal of Central South University 19 (2012),
+sections 2 and 3. Everything is transistor-level SPICE for ngspice 45.
+
+## Block diagram
+
+```
+            FSOURCE ──────────────┬──────────────────────────────┐
+                                  │                              │
+   VDD ──► hesfuse_vppsw ── VPP ──┼──► hesfuse_pddrv x8 ─ PD/PDB ┤
+            │ FSHI (pin)          │                              ▼
+            ▼                     │                   hesfuse_array (1 x 8 pairs)
+ RD, PGM, MRG, DIN, A[2:0],       │                   fuse, MP (program), MR (read)
+ SAENb ──► hesfuse_ctrl ── SEL ───┘                              │ BL/BLB x8
+            │  RWL, PRE, LDENB, BYPT/BYPC, SAEB                  ▼
+            │                                hesfuse_colpair x4 (load + sa, two columns)
+ IBIAS ──► hesfuse_bias ── VBP, BRDY ──►      loads, 10 kohm references, StrongARM
+                                                                 │
+                                                                 ▼ DOUT[7:0]
+```
+
+A read precharges the bit lines to VSS, turns the loads on while PRE holds, and releases
+PRE once the bias is ready (BRDY). SL and SLB then settle at 10 uA times each side's path.
+SAENb falls, the sense amplifiers sample through isolation switches and fire, and the read
+ends with the loads off, PRE on and RWL falling. In a margin read (MRG) a 10 kohm
+res_high_po reference is put in series with the side that must stay intact, so a blown
+fuse must exceed it to read right.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V logic and read supply, ground |
+| FSOURCE | supply | 4.2 V while programming, driven to 0 V for a read |
+| IBIAS | input | 1 uA bias reference into the pin |
+| RD | input | read request and read-enable pulse |
+| SAENb | input | sense fire, falling edge, must be high when RD rises |
+| MRG | input | margin read |
+| PGM | input | program pulse, inhibited while RD is high |
+| A[2:0], DIN | input | bit to program and its value; in a margin read DIN is the value verified |
+| DOUT[7:0] | output | read data, held until the next SAENb fall |
+| FSHI | output | FSOURCE is above VDD: reads are blocked; a sequencer must see it low before a verify read |
+
+Datasheet timing (benches/hesfuse_timing.inc): SAENb falls 105 ns after RD rises and RD
+is 150 ns wide. The 105 ns is 1.2 times the shortest working t_SAE at the worst corner.
+
+## Results
+
+All figures are from schematic simulations (transistors, estimated wire loads, the fuse
+bench model) in ngspice 45; nothing is extracted yet and the model is not built. Every
+figure is from run B, the whole `signoff run` that `.ci/run` made on a clean clone of
+commit 3d5b460 on 2026-12-23 (08:28 to 09:14 UTC, 2756 s on 8 cores), which ended SIGNOFF
+OPEN. Each value is the worst over the corners and temperatures that the row names; a CI
+run writes every row at every corner to build/signoff/hesfuse/spec/table.md.
+
+| Row | Limit | Value | Where | Source |
+|---|---|---|---|---|
+| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run B, schematic |
+| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.18 kohm | ff | run B, schematic |
+| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 2.41 kohm | ff, 16 samples | run B, schematic |
+| trip_margin_low (nominal) | at least 6 kohm | 8.05 kohm | sf | run B, schematic |
+| trip_margin_high (nominal) | at most 16 kohm | 11.71 kohm | fs | run B, schematic |
+| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.87 kohm | sf, 16 samples | run B, schematic |
+| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.38 kohm | fs, 16 samples | run B, schematic |
+| access_time | at most 250 ns | 89.7 ns | fs, -40 C | run B, schematic |
+| read_peak_fuse_current | at most 20 uA | 14.6 uA | ff, 105 C | run B, schematic |
+| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run B, schematic |
+| program_unselected_current | at most 10 uA | 0.90 uA | ff, -40 C | run B, schematic |
+| standby_current | at most 100 nA | 8.65 nA | tt | run B, schematic |
+| standby_current_stretch | at most 10 nA | 8.65 nA | tt | run B, schematic |
+| read_energy | at most 40 pJ | 38.2 pJ | tt | run B, schematic |
+| startup_fuse_current | at most 10 uA | 1.0 uA | tt, -40 C | run B, schematic |
+| startup_vpp | at most 50 mV | 0.51 mV | sf, 105 C | run B, schematic |
+| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 2.41 kohm (not met) | ff, 16 samples | run B, schematic |
+| model_trip, sequencer rows | | not built | | signoff/pending |
+
+The rows above are judged only at the corners that the specification names. The benches
+also ran at the corners that no row locks (`signoff sim ... --corner`, 2026-12-23, commit
+3457c22, schematic): the peak intact-fuse current of a read is 10.5 to 13.2 uA at tt, ss, sf
+and fs at -40 and 105 C; standby current is 3.6 nA at ss, 2.1 nA at sf, 783 nA at fs and
+2055 nA at ff (both 105 C, leakage of the core devices), and read energy 27 to 33 pJ at ss,
+sf and fs and 51 pJ at ff (1.98 V, 105 C). Those hot figures are for the datasheet, not
+limits.
+
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending.
+
+## Building and testing
+
+The project needs ngspice 45, Python 3 with numpy and pytest, the sky130A PDK under
+$PDK_ROOT, and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS,
+the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make macro` | programs 0xA5 bit by bit and reads it back at the typical corner, printing the bytes |
+| `make test` | the test command that CI runs: pytest, then `signoff run signoff/hesfuse.toml` whole |
+| `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
+| `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file, sizes with their reasons |
+| models/ | the fuse bench model (the kit has no fuse device) |
+| benches/ | ngspice decks, the harness and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them |
+| measure/ | the trip extractor |
+| tests/ | pytest tests, their cases and the planted fault |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review and the design failures |
