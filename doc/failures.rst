@@ -57,6 +57,12 @@ steps 11 s, so a trip run took about 470 CPU-s. The fuse starting resistance is 
 source inside the fuse model, altered between reads, the step is 1 ns and each search is
 seven bisection reads. In the whole sign-off run of 2026-12-23 on a clean clone a trip run took
 82 s at tt on average and 181 to 278 s at the other corners (419 s at most, sf).
+Two more changes were run at tt (``signoff sim``, 17 runs, 2026-12-23) and left out,
+as neither made the bench faster: MRG and DIN altered as sources, so that a run parses
+the netlist twice instead of four times (1,754 CPU-s for the 17 runs against 1,658 s
+before; one run alone, 75 s against 67 s), and with that a 2 ns largest step
+(1,730 CPU-s). The 2 ns step also moved the nominal normal trip from 0.16 kohm to the
+bottom of the search, 21 ohm (see the note on the nominal trip in the README).
 
 **Standby read as 195 uA (power bench, tt).** The trapezoidal rule rings point to point in the current of
 an ideal supply with no decoupling, so the mean of its magnitude measured the ringing. The

@@ -91,6 +91,12 @@ and fs at -40 and 105 C; standby current is 3.6 nA at ss, 2.1 nA at sf, 783 nA a
 sf and fs and 51 pJ at ff (1.98 V, 105 C). Those hot figures are for the datasheet, not
 limits.
 
+The nominal normal trip is a difference of under 1 mV between the two sense lines (about
+65 ohm above the 100 ohm twin at 10 uA), which is within the simulator's tolerance: a trip
+run at tt with a 2 ns largest time step read every bit right down to the bottom of the
+search, 21 ohm. The 3-sigma figures, set by the sense amplifiers' mismatch (about 16 mV
+at 1.7 kohm), are the ones that bound the design.
+
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending.
 
 ## Building and testing
