@@ -55,8 +55,9 @@ Models and benches
 **Trip bench CPU (trip bench, tt).** Re-parsing the netlist for every read cost 4.6 s and a read at 0.1 ns
 steps 11 s, so a trip run took about 470 CPU-s. The fuse starting resistance is now a
 source inside the fuse model, altered between reads, the step is 1 ns and each search is
-seven bisection reads. In the whole sign-off run of 2026-12-23 on a clean clone a trip run took
-82 s at tt on average and 181 to 278 s at the other corners (419 s at most, sf).
+seven bisection reads. In the whole sign-off run on a clean clone of commit 6eee31a
+(2026-12-23, 2646 s) a trip run took 79 s at tt on average and 170 to 286 s at the other
+corners (428 s at most, sf), 16,900 s for its 85 runs.
 Two more changes were run at tt (``signoff sim``, 17 runs, 2026-12-23) and left out,
 as neither made the bench faster: MRG and DIN altered as sources, so that a run parses
 the netlist twice instead of four times (1,754 CPU-s for the 17 runs against 1,658 s

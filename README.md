@@ -57,35 +57,35 @@ is 150 ns wide. The 105 ns is 1.2 times the shortest working t_SAE at the worst 
 
 All figures are from schematic simulations (transistors, estimated wire loads, the fuse
 bench model) in ngspice 45; nothing is extracted yet and the model is not built. Every
-figure is from run B, the whole `signoff run` that `.ci/run` made on a clean clone of
-commit 3d5b460 on 2026-12-23 (08:28 to 09:14 UTC, 2756 s on 8 cores), which ended SIGNOFF
+figure is from run C, the whole `signoff run` that `.ci/run` made on a clean clone of
+commit 6eee31a on 2026-12-23 (10:44 to 11:29 UTC, 2646 s on 8 cores), which ended SIGNOFF
 OPEN. Each value is the worst over the corners and temperatures that the row names; a CI
 run writes every row at every corner to build/signoff/hesfuse/spec/table.md.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run B, schematic |
-| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.18 kohm | ff | run B, schematic |
-| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 2.41 kohm | ff, 16 samples | run B, schematic |
-| trip_margin_low (nominal) | at least 6 kohm | 8.05 kohm | sf | run B, schematic |
-| trip_margin_high (nominal) | at most 16 kohm | 11.71 kohm | fs | run B, schematic |
-| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.87 kohm | sf, 16 samples | run B, schematic |
-| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.38 kohm | fs, 16 samples | run B, schematic |
-| access_time | at most 250 ns | 89.7 ns | fs, -40 C | run B, schematic |
-| read_peak_fuse_current | at most 20 uA | 14.6 uA | ff, 105 C | run B, schematic |
-| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run B, schematic |
-| program_unselected_current | at most 10 uA | 0.90 uA | ff, -40 C | run B, schematic |
-| standby_current | at most 100 nA | 8.65 nA | tt | run B, schematic |
-| standby_current_stretch | at most 10 nA | 8.65 nA | tt | run B, schematic |
-| read_energy | at most 40 pJ | 38.2 pJ | tt | run B, schematic |
-| startup_fuse_current | at most 10 uA | 1.0 uA | tt, -40 C | run B, schematic |
-| startup_vpp | at most 50 mV | 0.51 mV | sf, 105 C | run B, schematic |
-| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 2.41 kohm (not met) | ff, 16 samples | run B, schematic |
+| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run C, schematic |
+| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.18 kohm | ff | run C, schematic |
+| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 2.41 kohm | ff, 16 samples | run C, schematic |
+| trip_margin_low (nominal) | at least 6 kohm | 8.05 kohm | sf | run C, schematic |
+| trip_margin_high (nominal) | at most 16 kohm | 11.71 kohm | fs | run C, schematic |
+| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.87 kohm | sf, 16 samples | run C, schematic |
+| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.38 kohm | fs, 16 samples | run C, schematic |
+| access_time | at most 250 ns | 89.7 ns | fs, -40 C | run C, schematic |
+| read_peak_fuse_current | at most 20 uA | 14.6 uA | ff, 105 C | run C, schematic |
+| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run C, schematic |
+| program_unselected_current | at most 10 uA | 0.90 uA | ff, -40 C | run C, schematic |
+| standby_current | at most 100 nA | 8.65 nA | tt | run C, schematic |
+| standby_current_stretch | at most 10 nA | 8.65 nA | tt | run C, schematic |
+| read_energy | at most 40 pJ | 38.2 pJ | tt | run C, schematic |
+| startup_fuse_current | at most 10 uA | 1.0 uA | tt, -40 C | run C, schematic |
+| startup_vpp | at most 50 mV | 0.51 mV | sf, 105 C | run C, schematic |
+| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 2.41 kohm (not met) | ff, 16 samples | run C, schematic |
 | model_trip, sequencer rows | | not built | | signoff/pending |
 
 The rows above are judged only at the corners that the specification names. The benches
-also ran at the corners that no row locks (`signoff sim ... --corner`, 2026-12-23, commit
-3457c22, schematic): the peak intact-fuse current of a read is 10.5 to 13.2 uA at tt, ss, sf
+also ran at the corners that no row locks (`signoff sim ... --corner` on commit 6eee31a,
+2026-12-23, schematic): the peak intact-fuse current of a read is 10.5 to 13.2 uA at tt, ss, sf
 and fs at -40 and 105 C; standby current is 3.6 nA at ss, 2.1 nA at sf, 783 nA at fs and
 2055 nA at ff (both 105 C, leakage of the core devices), and read energy 27 to 33 pJ at ss,
 sf and fs and 51 pJ at ff (1.98 V, 105 C). Those hot figures are for the datasheet, not
