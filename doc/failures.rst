@@ -57,7 +57,7 @@ steps 11 s, so a trip run took about 470 CPU-s. The fuse starting resistance is 
 source inside the fuse model, altered between reads, the step is 1 ns and each search is
 seven bisection reads. In the whole sign-off run on a clean clone of commit 6eee31a
 (2026-12-23, 2646 s) a trip run took 79 s at tt on average and 170 to 286 s at the other
-corners (428 s at most, sf), 16,900 s for its 85 runs.
+corners (428 s at most, sf), 16,900 CPU-s for its 85 runs.
 Two more changes were run at tt (``signoff sim``, 17 runs, 2026-12-23) and left out,
 as neither made the bench faster: MRG and DIN altered as sources, so that a run parses
 the netlist twice instead of four times (1,754 CPU-s for the 17 runs against 1,658 s

@@ -95,8 +95,8 @@ The nominal normal trip is a difference of under 1 mV between the two sense line
 65 ohm above the 100 ohm twin at 10 uA), which is within the simulator's tolerance: a trip
 run at tt with a 2 ns largest time step read every bit right down to the bottom of the
 search, 21 ohm (that run also altered MRG and DIN as sources, which alone left every trip
-figure at tt unchanged). The 3-sigma figures, set by the sense amplifiers' mismatch (about 16 mV
-at 1.7 kohm), are the ones that bound the design.
+figure at tt unchanged). The 3-sigma figures, set by the sense amplifiers' mismatch
+(about 16 mV at 1.7 kohm), are the ones that bound the design.
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending.
 
