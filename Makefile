@@ -1,10 +1,11 @@
 # hesfuse: benches, tests and sign-off
 
 CONFIG := signoff/hesfuse.toml
+CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest signoff decks cases $(filter-out macro,$(BENCHES))
+.PHONY: macro test pytest signoff decks cases layout $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
 macro: benches/macro.sp
@@ -20,11 +21,13 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+# the drawn core's own configuration first, then the macro's, which simulates its extraction
+signoff: layout
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-		echo "signoff run wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+	@status=0; for config in $(CORE) $(CONFIG); do start=$$(date +%s); \
+		signoff run $$config || status=$$?; \
+		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 # one bench at one corner while designing: make trip CORNER=ss
 $(filter-out macro,$(BENCHES)):
@@ -37,3 +40,7 @@ decks:
 
 cases:
 	python3 tests/cases/make_trip_cases.py
+
+# the drawn core, build/gds/hesfuse_colpair.gds (KLayout's Python module)
+layout:
+	$${PYTHON_EXE:-python3} layout/hesfuse_colpair.py

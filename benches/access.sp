@@ -7,7 +7,8 @@ hesfuse access bench: read request to valid DOUT at the shortest working t_SAE
 * lines, a fraction of a millivolt separates SL and SLB, which a nominal amplifier
 * with no offset resolves but a real one does not.
 
-.include hesfuse_harness.inc
+.include hesfuse_readpath.inc
+.option klu
 
 .param fuse_r_t0 = 2.5k fuse_r_t1 = 2.5k fuse_r_t2 = 50k fuse_r_t3 = 50k
 .param fuse_r_c4 = 2.5k fuse_r_c5 = 2.5k fuse_r_c6 = 50k fuse_r_c7 = 50k
@@ -15,20 +16,15 @@ hesfuse access bench: read request to valid DOUT at the shortest working t_SAE
 .csparam t_begin = {t_start} supply = {vdd}
 
 Vvdd VDD 0 {vdd}
-Vfs fsource_drv 0 0
 Vrd rd_drv 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})
 Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)
 Vmrg mrg_drv 0 0
-Vpgm pgm_drv 0 0
 Vdin din_drv 0 0
-Va0 a0_drv 0 0
-Va1 a1_drv 0 0
-Va2 a2_drv 0 0
 
-.ic v(xdut.xcp0.xsaA.q)=0 v(xdut.xcp0.xsaA.qb)={vdd} v(xdut.xcp0.xsaB.q)=0 v(xdut.xcp0.xsaB.qb)={vdd}
-.ic v(xdut.xcp1.xsaA.q)=0 v(xdut.xcp1.xsaA.qb)={vdd} v(xdut.xcp1.xsaB.q)=0 v(xdut.xcp1.xsaB.qb)={vdd}
-.ic v(xdut.xcp2.xsaA.q)={vdd} v(xdut.xcp2.xsaA.qb)=0 v(xdut.xcp2.xsaB.q)={vdd} v(xdut.xcp2.xsaB.qb)=0
-.ic v(xdut.xcp3.xsaA.q)={vdd} v(xdut.xcp3.xsaA.qb)=0 v(xdut.xcp3.xsaB.q)={vdd} v(xdut.xcp3.xsaB.qb)=0
+.ic v(xcp0.xsaa_q)=0 v(xcp0.xsaa_qb)={vdd} v(xcp0.xsab_q)=0 v(xcp0.xsab_qb)={vdd}
+.ic v(xcp1.xsaa_q)=0 v(xcp1.xsaa_qb)={vdd} v(xcp1.xsab_q)=0 v(xcp1.xsab_qb)={vdd}
+.ic v(xcp2.xsaa_q)={vdd} v(xcp2.xsaa_qb)=0 v(xcp2.xsab_q)={vdd} v(xcp2.xsab_qb)=0
+.ic v(xcp3.xsaa_q)={vdd} v(xcp3.xsaa_qb)=0 v(xcp3.xsab_q)={vdd} v(xcp3.xsab_qb)=0
 
 .control
 set num_threads=1
@@ -48,7 +44,7 @@ while step < 7
   let t_low = t_fall + 1n
   let t_stop = t_fall + 40n
   alter @vse[pwl] = [ 0 $&supply $&t_fall $&supply $&t_low 0 ]
-  tran 0.5n $&t_stop
+  tran 0.5n $&t_stop 0 2n
   let last = length(time) - 1
   let half = v(vdd)[last]/2
   let d = vector(8)
@@ -61,31 +57,44 @@ while step < 7
   let d[6] = v(dout6)[last]
   let d[7] = v(dout7)[last]
   let wrong = 8*mean(abs(pos(d - half) - expected))
+  if step = 0
+    * every latch must start at the wrong value
+    let d0 = vector(8)
+    let d0[0] = v(dout0)[0]
+    let d0[1] = v(dout1)[0]
+    let d0[2] = v(dout2)[0]
+    let d0[3] = v(dout3)[0]
+    let d0[4] = v(dout4)[0]
+    let d0[5] = v(dout5)[0]
+    let d0[6] = v(dout6)[0]
+    let d0[7] = v(dout7)[0]
+    let started_wrong = 8*mean(abs(pos(d0 - half) - expected))
+  end
 
   * sense-node difference of each bit at the sense edge
   let developed = vector(8)
-  let s = abs(v(xdut.xcp0.sla) - v(xdut.xcp0.slba))
+  let s = abs(v(xcp0.sla) - v(xcp0.slba))
   meas tran s_bit find s at=$&t_fall
   let developed[0] = s_bit
-  let s = abs(v(xdut.xcp0.slb) - v(xdut.xcp0.slbb))
+  let s = abs(v(xcp0.slb) - v(xcp0.slbb))
   meas tran s_bit find s at=$&t_fall
   let developed[1] = s_bit
-  let s = abs(v(xdut.xcp1.sla) - v(xdut.xcp1.slba))
+  let s = abs(v(xcp1.sla) - v(xcp1.slba))
   meas tran s_bit find s at=$&t_fall
   let developed[2] = s_bit
-  let s = abs(v(xdut.xcp1.slb) - v(xdut.xcp1.slbb))
+  let s = abs(v(xcp1.slb) - v(xcp1.slbb))
   meas tran s_bit find s at=$&t_fall
   let developed[3] = s_bit
-  let s = abs(v(xdut.xcp2.sla) - v(xdut.xcp2.slba))
+  let s = abs(v(xcp2.sla) - v(xcp2.slba))
   meas tran s_bit find s at=$&t_fall
   let developed[4] = s_bit
-  let s = abs(v(xdut.xcp2.slb) - v(xdut.xcp2.slbb))
+  let s = abs(v(xcp2.slb) - v(xcp2.slbb))
   meas tran s_bit find s at=$&t_fall
   let developed[5] = s_bit
-  let s = abs(v(xdut.xcp3.sla) - v(xdut.xcp3.slba))
+  let s = abs(v(xcp3.sla) - v(xcp3.slba))
   meas tran s_bit find s at=$&t_fall
   let developed[6] = s_bit
-  let s = abs(v(xdut.xcp3.slb) - v(xdut.xcp3.slbb))
+  let s = abs(v(xcp3.slb) - v(xcp3.slbb))
   meas tran s_bit find s at=$&t_fall
   let developed[7] = s_bit
   if step = 0
@@ -108,9 +117,9 @@ while step < 7
     let access = max(max(max(t0, t1), max(t2, t3)), max(max(t4, t5), max(t6, t7))) - t_rd
 
     * VBP when PRE lets go, against its value at the sense edge
-    meas tran t_pre when v(xdut.pre)=$&half fall=1
-    meas tran vbp_pre find v(xdut.vbp) at=$&t_pre
-    meas tran vbp_sense find v(xdut.vbp) at=$&t_fall
+    meas tran t_pre when v(pre)=$&half fall=1
+    meas tran vbp_pre find v(vbp) at=$&t_pre
+    meas tran vbp_sense find v(vbp) at=$&t_fall
     let vbp_error = 100*abs(vbp_pre - vbp_sense)/(v(vdd)[last] - vbp_sense)
   end
   set plotname = $curplot
@@ -118,6 +127,9 @@ while step < 7
   let read_right = {$plotname}.right
   if step = 0
     let settled = {$plotname}.settled
+  end
+  if step = 0
+    let started_wrong = {$plotname}.started_wrong
   end
   if read_right > 0.5
     let high = sae
@@ -134,6 +146,10 @@ while step < 7
   end
   destroy $plotname
   let step = step + 1
+end
+if started_wrong < 7.5
+  echo "access: the output latches did not start at the wrong value"
+  let best_sae = 0
 end
 if best_sae > 0
   let t_access_ns = best_access*1e9

@@ -11,6 +11,21 @@ def fuse_row(program_gates=PROGRAM_GATES):
     return ["Xarr FSOURCE RWL 0 0", BIT_LINES, program_gates + " hesfuse_array"]
 
 
+def timing():
+    """The datasheet timing parameters of hesfuse_timing.inc, in seconds."""
+    units = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
+    values = {}
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "hesfuse_timing.inc")
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == [".param"]:
+                name, value = words[1], words[3]
+                scale = units.get(value[-1], 1.0)
+                values[name] = float(value.rstrip("nup")) * scale
+    return values
+
+
 def write(name, lines):
     """Write a deck beside this file."""
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), name), "w") as handle:

@@ -3,7 +3,6 @@
 
 .include hesfuse_timing.inc
 .include ../cells/hesfuse_array.spice
-.include ../cells/hesfuse_colpair.spice
 .include ../cells/hesfuse_macro.spice
 
 * program supply through 2 ohm
@@ -11,7 +10,8 @@ Rfs fsource_drv FSOURCE 2
 
 * IBIAS from a PMOS mirror on its own supply, fed by 1 uA
 Vbsup vdd_bench 0 {vdd}
-Iref ibias_gate 0 1u
+.param ibias_ref = 1u
+Iref ibias_gate 0 {ibias_ref}
 XPref ibias_gate ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPout ibias_out ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4

@@ -14,11 +14,16 @@ import deck
 
 PATTERN = 0xA5
 US = 1e-6
-PROGRAM_PULSE = 1 * US
+PROGRAM_PULSE = 300e-9
 # a short blow keeps the run short; the blow still needs 10 mA held for this long
-BLOW_TIME = 300e-9
-RAMP = 1 * US
-READ_SPACING = 0.4 * US
+BLOW_TIME = 100e-9
+# program supply ramps, and the settling allowed after each ramp and pulse
+RAMP = 200e-9
+SETTLE = 100e-9
+TIMING = deck.timing()
+# reads follow each other at the datasheet's shortest spacing, so every change of MRG
+# and DIN comes exactly t_mode_hold after an RD fall and t_mode_setup before an RD rise
+READ_SPACING = TIMING["t_mode_setup"] + TIMING["t_rd"] + TIMING["t_mode_hold"]
 
 
 class Wave:
@@ -42,13 +47,13 @@ def main():
     address = [Wave("0") for _ in range(3)]
     fsource = Wave("0")
     expected = []
-    time = 0.5 * US
+    time = 0.2 * US
 
     def read(margin, data_in, want):
         nonlocal time
         mrg.set(time, "{vdd}" if margin else "0")
         din.set(time, "{vdd}" if data_in else "0")
-        start = time + 0.1 * US
+        start = time + TIMING["t_mode_setup"]
         rd.points += [(start, "0"), (start + 1e-9, "{vdd}"),
                       (f"{{{start:.4g}+t_rd}}", "{vdd}"), (f"{{{start:.4g}+t_rd+1n}}", "0")]
         saenb.points += [(f"{{{start:.4g}+t_sae}}", "{vdd}"), (f"{{{start:.4g}+t_sae+1n}}", "0"),
@@ -64,13 +69,13 @@ def main():
         for line in range(3):
             address[line].set(time, "{vdd}" if (bit >> line) & 1 else "0")
         din.set(time, "{vdd}" if data[bit] else "0")
-        fsource.points += [(time + 0.1 * US, "0"), (time + 0.1 * US + RAMP, "{vfsource}")]
-        pulse = time + 0.1 * US + RAMP + 0.4 * US
+        fsource.points += [(time + SETTLE, "0"), (time + SETTLE + RAMP, "{vfsource}")]
+        pulse = time + SETTLE + RAMP + SETTLE
         pgm.set(pulse, "{vdd}")
         pgm.set(pulse + PROGRAM_PULSE, "0")
-        fall = pulse + PROGRAM_PULSE + 0.2 * US
+        fall = pulse + PROGRAM_PULSE + SETTLE
         fsource.points += [(fall, "{vfsource}"), (fall + RAMP, "0")]
-        time = fall + RAMP + 0.2 * US
+        time = fall + RAMP + SETTLE
         for data_in in (1, 0):
             read(True, data_in, [data[b] if b <= bit else 1 - data_in for b in range(8)])
 
@@ -82,13 +87,13 @@ def main():
     # RD and PGM with FSOURCE at 4.2 V: the read is blocked and DOUT is unchanged
     for line in range(3):
         address[line].set(time, "0")
-    fsource.points += [(time + 0.1 * US, "0"), (time + 0.1 * US + RAMP, "{vfsource}")]
-    time += 0.1 * US + RAMP + 0.5 * US
-    blocked = time + 0.1 * US
+    fsource.points += [(time + SETTLE, "0"), (time + SETTLE + RAMP, "{vfsource}")]
+    time += SETTLE + RAMP + SETTLE
+    blocked = time + SETTLE
     pgm.points += [(blocked + 10e-9, "0"), (blocked + 11e-9, "{vdd}"),
                    (f"{{{blocked:.4g}+t_rd-10n}}", "{vdd}"), (f"{{{blocked:.4g}+t_rd-9n}}", "0")]
     read(False, 0, data)
-    stop = time + 0.2 * US
+    stop = time + 2 * SETTLE
 
     def pwl(wave):
         parts = []
@@ -105,6 +110,7 @@ def main():
         "* Written by benches/make_macro.py; change that script, not this deck.",
         "",
         ".include hesfuse_harness.inc",
+        ".option klu",
         "",
         f".param fuse_t_blow = {BLOW_TIME:.3g}",
         "",
@@ -119,7 +125,7 @@ def main():
     for line in range(3):
         lines += [f"Va{line} a{line}_drv 0 PWL(", pwl(address[line])]
     lines += ["", "* output latches start at 0",
-              ".ic " + " ".join(f"v(xdut.xcp{p}.xsa{s}.q)=0 v(xdut.xcp{p}.xsa{s}.qb)={{vdd}}"
+              ".ic " + " ".join(f"v(xdut.xcp{p}.xsa{s.lower()}_q)=0 v(xdut.xcp{p}.xsa{s.lower()}_qb)={{vdd}}"
                                 for p in range(4) for s in "AB"), ""]
     flat = " ".join(str(v) for want in expected for v in want)
     lines += [

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Writes benches/program.sp, the program-current bench.
 
-The program path alone (VPP switch, control, the eight PD drivers and the fuse row) is
+The program path alone (VPP switch, program select, the eight PD drivers and the fuse row) is
 simulated, with the fuses held at 100 ohm (blowing off). The first run ramps FSOURCE and programs every bit
 in turn, with DIN 1 on even bits and 0 on odd ones, for the lowest selected current and
 a first look at the unselected cells. The second run starts with FSOURCE already up and
-repeats the first two pulses with time steps of 20 ps, for the unselected peak across
-the PD edges. A fuse that was just deselected still charges its FN node for a few tens
+repeats the first two pulses with time steps of 0.1 ns or less, for the unselected peak
+across the PD edges, which are slew-limited to 5 ns or more. A fuse that was just deselected still charges its FN node for a few tens
 of ns, so each window opens 10 ns before its own PGM pulse.
 """
 
@@ -23,6 +23,7 @@ def main():
         "",
         ".include hesfuse_timing.inc",
         ".include ../cells/hesfuse_array.spice",
+        ".option klu",
         "",
         ".param fuse_blow = 0",
         ".param fs_start = 0 t_program = 1.3u t_slot = 200n t_pulse = 100n",
@@ -57,10 +58,10 @@ def main():
     lines += [f"Ra{line} a{line}_drv A{line} 1k" for line in range(3)]
     lines += [
         "",
-        "* program path: read side idle, RD low and FSHI from the VPP switch",
+        "* program path: read side idle, so RD and RWL are low",
         "Xvppsw VDD FSOURCE VPP 0 FSHI hesfuse_vppsw",
-        "Xctrl VDD 0 0 PGM 0 DIN A0 A1 A2 VDD FSHI 0",
-        "+ biasen ldenb pre RWL bypt bypc saeb SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_ctrl",
+        "Xdec VDD 0 0 PGM A0 A1 A2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_dec",
+        "Vrwl RWL 0 0",
     ]
     lines += [f"Xpd{bit} VDD VPP 0 SEL{bit} DIN PD{bit} PDB{bit} hesfuse_pddrv" for bit in range(8)]
     lines += deck.fuse_row()
@@ -86,7 +87,7 @@ def main():
         "    reset",
         "    let pulses = 2",
         "    let t_stop = program_start + 2*slot + 20n",
-        "    tran 10p $&t_stop 0 20p",
+        "    tran 10p $&t_stop 0 0.1n",
         "  end",
     ]
     for fuse in FUSES:

@@ -3,22 +3,81 @@
 
 Bias, control, loads, sense amplifiers and the fuse row read at the datasheet timing.
 Each read sets all eight bits to their own search point, so one run searches every bit
-at once: a log bisection of seven reads per mode and polarity. The fuse starting
-resistance is a source inside the fuse model, altered between reads, so the netlist is
-parsed again only when a search starts. Every read goes to trip_records.txt, which
-measure/trip.py turns into the trip figures.
+at once by log bisection. The fuse starting resistance is a source inside the fuse
+model and MRG and DIN are bench sources, all altered between reads, so the netlist is
+parsed once a run. Every read goes to trip_records.txt, which measure/trip.py turns
+into the trip figures.
+
+The first read has both fuses of every bit at the twin's 100 ohm. An amplifier that
+reads 1 there trips above 100 ohm only for a blown complement fuse, and one that reads
+0 only for a blown true fuse, so the normal search takes each bit on that polarity
+alone. In normal mode DIN selects nothing, so bits of both polarities share a read.
 """
 
 import deck
 
-READS = 7
-# mode, polarity (DIN in a margin read), lowest and highest resistance searched
-SEARCHES = [
-    ("normal_1", 0, 1, 20, 5000),
-    ("normal_0", 0, 0, 20, 5000),
-    ("margin_1", 1, 1, 2000, 40000),
-    ("margin_0", 1, 0, 2000, 40000),
-]
+R_TWIN = 100
+# reads, lowest and highest resistance of each search
+# The last bracket is 5.5% wide in the normal search and 3.7% in a margin search. The
+# extractor reports the end of the bracket that lies on the side of the row's limit.
+NORMAL = (6, R_TWIN, 3000)
+MARGIN = (5, 5500, 17500)
+# no time step over 4 ns while the sense lines settle
+STEP = "1n $&t_stop 0 4n"
+
+
+def bisection(name, reads, low, high, alters):
+    """Control lines of one search over all eight bits."""
+    lines = [
+        f"echo \"search {name} {reads} {low} {high}\" >> $records",
+        f"let low = vector(8)*0 + {low}",
+        f"let high = vector(8)*0 + {high}",
+        "let step = 0",
+        f"while step < {reads}",
+        "  let point = sqrt(low*high)",
+    ]
+    lines += ["  " + line for line in alters]
+    lines += [
+        f"  tran {STEP}",
+        "  let last = length(time) - 1",
+        "  let half = v(vdd)[last]/2",
+    ]
+    lines += [f"  let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
+    lines += ["  set plotname = $curplot", "  setplot const", "  let dout = vector(8)"]
+    lines += [f"  let dout[{bit}] = {{$plotname}}.dout{bit}" for bit in range(8)]
+    lines += [
+        "  let half = {$plotname}.half",
+        "  destroy $plotname",
+        "  let bit = 0",
+        "  while bit < 8",
+        "    let ohm = point[bit]",
+        "    let value = dout[bit]",
+        "    let side = pol[bit]",
+        f"    echo \"read {name} $&bit $&side $&ohm $&value\" >> $records",
+        "    let bit = bit + 1",
+        "  end",
+        "  * a right read moves the upper end down, a wrong one the lower end up",
+        "  let reads_one = pos(dout - half)",
+        "  let right = pol*reads_one + (1 - pol)*(1 - reads_one)",
+        "  let high = right*point + (1 - right)*high",
+        "  let low = right*low + (1 - right)*point",
+        "  let step = step + 1",
+        "end",
+    ]
+    return lines
+
+
+def fuse_alters(true_ohm, complement_ohm):
+    """Alter every bit's two fuses to the ohm vectors (or numbers) given."""
+    lines = []
+    for bit in range(8):
+        lines += [
+            f"let ohm = {true_ohm.format(bit=bit)}",
+            f"alter @v.xarr.xt{bit}.xfuse.vstart[dc] = $&ohm",
+            f"let ohm = {complement_ohm.format(bit=bit)}",
+            f"alter @v.xarr.xc{bit}.xfuse.vstart[dc] = $&ohm",
+        ]
+    return lines
 
 
 def main():
@@ -26,119 +85,70 @@ def main():
         "hesfuse trip bench: blown-fuse search of every bit on the read path",
         "* Written by benches/make_trip.py; change that script, not this deck.",
         "",
-        ".include hesfuse_timing.inc",
-        ".include ../cells/hesfuse_array.spice",
-        ".include ../cells/hesfuse_colpair.spice",
+        ".include hesfuse_readpath.inc",
         "",
-        ".param search_mrg = 0 search_din = 0 latch_start = 0",
+        "* KLU and device bypass take a quarter off each read with the same decisions",
+        ".option klu bypass=1",
         ".param t_start = 5n",
-        ".csparam t_stop = {t_start + t_sae + 30n}",
+        "* DOUT is taken as RD falls: near its trip an amplifier at ss takes some 30 ns to decide",
+        ".csparam t_stop = {t_start + t_rd} supply = {vdd}",
         "",
-        "* supplies and bias reference",
         "Vvdd VDD 0 {vdd}",
-        "Vfs FSOURCE 0 0",
-        "Vbsup vdd_bench 0 {vdd}",
-        "Iref ibias_gate 0 1u",
-        "XPref ibias_gate ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XPout IBIAS ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4",
-        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
-        "* inputs through 1 kohm with 1 ns edges",
+        "* inputs with 1 ns edges, MRG and DIN altered between searches",
         "Vrd rd_drv 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})",
         "Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)",
-        "Vmrg mrg_drv 0 {search_mrg*vdd}",
-        "Vdin din_drv 0 {search_din*vdd}",
-        "Rrd rd_drv RD 1k",
-        "Rse saenb_drv SAENB 1k",
-        "Rmrg mrg_drv MRG 1k",
-        "Rdin din_drv DIN 1k",
-        "",
-        "* read path, program drivers left out and PD held low",
-        "Xbias VDD 0 IBIAS BIASEN VBP BRDY hesfuse_bias",
-        "Xctrl VDD 0 RD 0 MRG DIN 0 0 0 SAENB 0 BRDY",
-        "+ BIASEN LDENB PRE RWL BYPT BYPC SAEB sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 hesfuse_ctrl",
+        "Vmrg mrg_drv 0 0",
+        "Vdin din_drv 0 0",
     ]
-    for pair in range(4):
-        a, b = 2 * pair, 2 * pair + 1
-        lines.append(f"Xcp{pair} VDD 0 VBP LDENB PRE BYPT BYPC SAEB BL{a} BLB{a} BL{b} BLB{b}"
-                     f" DOUT{a} DOUT{b} hesfuse_colpair")
-    lines += deck.fuse_row("+" + " 0" * 16)
-    lines += [
-        "Cvbp VBP 0 30f",
-        "",
-        "* DOUT loads",
-    ]
-    lines += [f"Cdout{bit} DOUT{bit} 0 20f" for bit in range(8)]
-    lines += ["", "* output latches start at the wrong answer, so a read that never fires fails"]
+    lines += ["", "* output latches start at DOUT = 0"]
     for pair in range(4):
         for side in "AB":
-            lines.append(f".ic v(xcp{pair}.xsa{side}.q)={{latch_start*vdd}}"
-                         f" v(xcp{pair}.xsa{side}.qb)={{(1-latch_start)*vdd}}")
+            lines.append(f".ic v(xcp{pair}.xsa{side.lower()}_q)=0 v(xcp{pair}.xsa{side.lower()}_qb)={{vdd}}")
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set records = trip_records.txt",
-        f"let reads = {READS}",
-        "let r_twin = 100",
-        "echo \"hesfuse_trip_records 1\" > $records",
-        "echo \"reads $&reads\" >> $records",
+        f"let r_twin = {R_TWIN}",
+        "echo \"hesfuse_trip_records 3\" > $records",
+        "",
+        "* balanced read",
     ]
-    for name, margin, polarity, low, high in SEARCHES:
+    lines += fuse_alters("r_twin", "r_twin")
+    lines += [f"tran {STEP}", "let last = length(time) - 1", "let half = v(vdd)[last]/2"]
+    lines += ["* every latch must have started at DOUT = 0", "let started = 0"]
+    lines += [f"let started = max(started, v(dout{bit})[0])" for bit in range(8)]
+    lines += [
+        "if started < half",
+        "  echo \"start 0\" >> $records",
+        "else",
+        "  echo \"start unset\" >> $records",
+        "end",
+    ]
+    lines += [f"let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
+    lines += [f"echo \"balance {bit} $&dout{bit}\" >> $records" for bit in range(8)]
+    lines += ["let pol = vector(8)"]
+    lines += [f"let pol[{bit}] = 1 - pos(dout{bit} - half)" for bit in range(8)]
+    lines += ["set plotname = $curplot", "setplot const", "let pol = {$plotname}.pol",
+              "destroy $plotname"]
+    lines += ["", "* normal search, each bit on the polarity that trips above the twin"]
+    lines += bisection("normal", *NORMAL,
+                       fuse_alters("pol[{bit}]*point[{bit}] + (1 - pol[{bit}])*r_twin",
+                                   "(1 - pol[{bit}])*point[{bit}] + pol[{bit}]*r_twin"))
+    for polarity in (1, 0):
         lines += [
             "",
-            f"* search {name}",
-            f"let pol = {polarity}",
-            f"alterparam search_mrg = {margin}",
-            f"alterparam search_din = {polarity}",
-            f"alterparam latch_start = {1 - polarity}",
-            "reset",
-            f"echo \"search {name} {polarity}\" >> $records",
-            f"let low = vector(8)*0 + {low}",
-            f"let high = vector(8)*0 + {high}",
-            f"set name = {name}",
-            "let step = 0",
-            "while step < reads",
-            "  let point = sqrt(low*high)",
+            f"* margin search, DIN = {polarity}",
+            f"let pol = vector(8)*0 + {polarity}",
+            "let level = supply",
+            "alter vmrg dc = $&level",
+            f"let level = {polarity}*supply",
+            "alter vdin dc = $&level",
         ]
-        for bit in range(8):
-            searched, twin = ("t", "c") if polarity else ("c", "t")
-            lines += [
-                f"  let ohm = point[{bit}]",
-                f"  alter @v.xarr.x{searched}{bit}.xfuse.vstart[dc] = $&ohm",
-                f"  alter @v.xarr.x{twin}{bit}.xfuse.vstart[dc] = $&r_twin",
-            ]
-        lines += [
-            "  tran 1n $&t_stop",
-            "  let last = length(time) - 1",
-            "  let half = v(vdd)[last]/2",
-        ]
-        lines += [f"  let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
-        lines += [
-            "  set plotname = $curplot",
-            "  setplot const",
-            "  let dout = vector(8)",
-        ]
-        lines += [f"  let dout[{bit}] = {{$plotname}}.dout{bit}" for bit in range(8)]
-        lines += [
-            "  let half = {$plotname}.half",
-            "  destroy $plotname",
-            "  let bit = 0",
-            "  while bit < 8",
-            "    let ohm = point[bit]",
-            "    let value = dout[bit]",
-            "    echo \"read $name $&bit $&ohm $&value\" >> $records",
-            "    let bit = bit + 1",
-            "  end",
-            "  * a right read moves the upper end down, a wrong one the lower end up",
-            "  let reads_one = pos(dout - half)",
-            "  let right = pol*reads_one + (1 - pol)*(1 - reads_one)",
-            "  let high = right*point + (1 - right)*high",
-            "  let low = right*low + (1 - right)*point",
-            "  let step = step + 1",
-            "end",
-        ]
+        lines += bisection(f"margin_{polarity}", *MARGIN,
+                           fuse_alters("point[{bit}]" if polarity else "r_twin",
+                                       "r_twin" if polarity else "point[{bit}]"))
     lines += ["echo \"end\" >> $records", ".endc", ".end"]
     deck.write("trip.sp", lines)
 

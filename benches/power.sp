@@ -5,10 +5,11 @@ hesfuse power bench: read energy and standby current
 * rise to 100 ns after RD falls.
 
 .include hesfuse_harness.inc
+.option klu
 
 .param fuse_r_t0 = 50k fuse_r_c1 = 50k fuse_r_t2 = 50k fuse_r_c3 = 50k
 .param fuse_r_c4 = 50k fuse_r_t5 = 50k fuse_r_c6 = 50k fuse_r_t7 = 50k
-.param t_start = 100n t_idle = 3u
+.param t_start = 100n t_idle = 2u
 .csparam t_stop = {t_start + t_rd + t_idle}
 
 Vvdd VDD 0 {vdd}
@@ -23,14 +24,14 @@ Va0 a0_drv 0 0
 Va1 a1_drv 0 0
 Va2 a2_drv 0 0
 
-.ic v(xdut.xcp0.xsaA.q)=0 v(xdut.xcp0.xsaA.qb)={vdd} v(xdut.xcp0.xsaB.q)=0 v(xdut.xcp0.xsaB.qb)={vdd}
-.ic v(xdut.xcp1.xsaA.q)=0 v(xdut.xcp1.xsaA.qb)={vdd} v(xdut.xcp1.xsaB.q)=0 v(xdut.xcp1.xsaB.qb)={vdd}
-.ic v(xdut.xcp2.xsaA.q)=0 v(xdut.xcp2.xsaA.qb)={vdd} v(xdut.xcp2.xsaB.q)=0 v(xdut.xcp2.xsaB.qb)={vdd}
-.ic v(xdut.xcp3.xsaA.q)=0 v(xdut.xcp3.xsaA.qb)={vdd} v(xdut.xcp3.xsaB.q)=0 v(xdut.xcp3.xsaB.qb)={vdd}
+.ic v(xdut.xcp0.xsaa_q)=0 v(xdut.xcp0.xsaa_qb)={vdd} v(xdut.xcp0.xsab_q)=0 v(xdut.xcp0.xsab_qb)={vdd}
+.ic v(xdut.xcp1.xsaa_q)=0 v(xdut.xcp1.xsaa_qb)={vdd} v(xdut.xcp1.xsab_q)=0 v(xdut.xcp1.xsab_qb)={vdd}
+.ic v(xdut.xcp2.xsaa_q)=0 v(xdut.xcp2.xsaa_qb)={vdd} v(xdut.xcp2.xsab_q)=0 v(xdut.xcp2.xsab_qb)={vdd}
+.ic v(xdut.xcp3.xsaa_q)=0 v(xdut.xcp3.xsaa_qb)={vdd} v(xdut.xcp3.xsab_q)=0 v(xdut.xcp3.xsab_qb)={vdd}
 
 .control
 set num_threads=1
-tran 0.1n $&t_stop 0 1n
+tran 0.1n $&t_stop 0 5n
 let half = v(vdd)[0]/2
 let t_end = time[length(time) - 1]
 let t_quiet = t_end - 1u

@@ -3,6 +3,7 @@ hesfuse program bench: selected and unselected fuse currents
 
 .include hesfuse_timing.inc
 .include ../cells/hesfuse_array.spice
+.option klu
 
 .param fuse_blow = 0
 .param fs_start = 0 t_program = 1.3u t_slot = 200n t_pulse = 100n
@@ -32,10 +33,10 @@ Ra0 a0_drv A0 1k
 Ra1 a1_drv A1 1k
 Ra2 a2_drv A2 1k
 
-* program path: read side idle, RD low and FSHI from the VPP switch
+* program path: read side idle, so RD and RWL are low
 Xvppsw VDD FSOURCE VPP 0 FSHI hesfuse_vppsw
-Xctrl VDD 0 0 PGM 0 DIN A0 A1 A2 VDD FSHI 0
-+ biasen ldenb pre RWL bypt bypc saeb SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_ctrl
+Xdec VDD 0 0 PGM A0 A1 A2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_dec
+Vrwl RWL 0 0
 Xpd0 VDD VPP 0 SEL0 DIN PD0 PDB0 hesfuse_pddrv
 Xpd1 VDD VPP 0 SEL1 DIN PD1 PDB1 hesfuse_pddrv
 Xpd2 VDD VPP 0 SEL2 DIN PD2 PDB2 hesfuse_pddrv
@@ -68,7 +69,7 @@ while run < 2
     reset
     let pulses = 2
     let t_stop = program_start + 2*slot + 20n
-    tran 10p $&t_stop 0 20p
+    tran 10p $&t_stop 0 0.1n
   end
   let i_t0 = abs(v(fsource)-v(xarr.xt0.fn))/v(xarr.xt0.xfuse.rnow)
   let i_c0 = abs(v(fsource)-v(xarr.xc0.fn))/v(xarr.xc0.xfuse.rnow)

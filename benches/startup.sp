@@ -3,16 +3,18 @@ hesfuse startup bench: supplies ramp in both orders with every input low
 * starts in its PD-high state, so only the VDD-absent clamp keeps PD low.
 
 .include hesfuse_harness.inc
+.option klu
 
 .param fuse_blow = 0
-.param vdd_first = 1
 .param t_first = 0.5u t_second = 2.5u
-.param t_vdd_on = {vdd_first*t_first + (1-vdd_first)*t_second}
-.param t_fs_on = {vdd_first*t_second + (1-vdd_first)*t_first}
 .csparam ramp_a = {t_first + 2u} ramp_b = {t_second + 2u} t_stop = {t_second + 2.5u}
+.csparam first = {t_first} first_end = {t_first + 1u}
+.csparam second = {t_second} second_end = {t_second + 1u}
+.csparam supply = {vdd} program_supply = {vfsource}
 
-Vvdd VDD 0 PWL(0 0 {t_vdd_on} 0 {t_vdd_on+1u} {vdd})
-Vfs fsource_drv 0 PWL(0 0 {t_fs_on} 0 {t_fs_on+1u} {vfsource})
+* VDD first; the sources are swapped between the two runs
+Vvdd VDD 0 PWL(0 0 {t_first} 0 {t_first+1u} {vdd})
+Vfs fsource_drv 0 PWL(0 0 {t_second} 0 {t_second+1u} {vfsource})
 Vrd rd_drv 0 0
 Vse saenb_drv 0 0
 Vmrg mrg_drv 0 0
@@ -38,9 +40,11 @@ let fuse_peak = 0
 let vpp_error = 0
 let order = 0
 while order < 2
-  alterparam vdd_first = $&order
-  reset
-  tran 0.2n $&t_stop 0 2n uic
+  if order = 1
+    alter @vvdd[pwl] = [ 0 0 $&second 0 $&second_end $&supply ]
+    alter @vfs[pwl] = [ 0 0 $&first 0 $&first_end $&program_supply ]
+  end
+  tran 0.2n $&t_stop 0 20n uic
   let vdd_higher = pos(v(vdd) - v(fsource))
   let top = v(vdd)*vdd_higher + v(fsource)*(1 - vdd_higher)
   let shortfall = top - v(xdut.vpp)

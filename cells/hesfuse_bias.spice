@@ -1,6 +1,6 @@
 * hesfuse_bias: load gate bias with start-up boost and bias-tracking ready flag
 
-.subckt hesfuse_bias VDD VSS IBIAS BIASEN VBP BRDY
+.subckt hesfuse_bias VDD VSS IBIAS BIASEN VBP LRDY BRDY
 
 * enable buffer
 * minimum inverter, then 2x to drive the switch gates and the kick capacitor
@@ -154,6 +154,18 @@ XRDP1 brdyp enb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
 + ad=0.97 as=0.97 pd=7.4 ps=7.4
 XRDP2 BRDY rampbn brdyp VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15
 + ad=0.97 as=0.97 pd=7.4 ps=7.4
+
+* LRDY = BIASEN and rampa, the end of the boost
+* The loads turn on here. Their mirror drains fall from VDD and pull VBP down by some
+* 60 mV, which the ready ramp then leaves time to recover before PRE lets go.
+XLRN1 LRDY enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLRN2 LRDY rampan VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLRP1 lrdyp enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
+XLRP2 LRDY rampan lrdyp VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * estimated wire load: VBP runs about 250 um along the columns
 Cvbp VBP VSS 30f

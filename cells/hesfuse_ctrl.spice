@@ -1,10 +1,10 @@
 * hesfuse_ctrl: mode decode, read sequencing and program select
 
 * static CMOS gates, 1.8 V devices, minimum length
-.subckt hesfuse_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
+.subckt hesfuse_ctrl_inv A Y VDD VSS wn=0.42 wp=0.84 lengthn=0.15 lengthp=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lengthn}
 + ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lengthp}
 + ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends hesfuse_ctrl_inv
 
@@ -23,17 +23,6 @@ XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends hesfuse_ctrl_nand3
-
-.subckt hesfuse_ctrl_nand4 A B C D Y VDD VSS
-XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNC n2 C n3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND n3 D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XPD Y D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends hesfuse_ctrl_nand4
 
 .subckt hesfuse_ctrl_nor2 A B Y VDD VSS
 XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -61,41 +50,66 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.4
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends hesfuse_ctrl_slewinv
 
-.subckt hesfuse_ctrl VDD VSS RD PGM MRG DIN A0 A1 A2 SAENB FSHI BRDY
-+ BIASEN LDENB PRE RWL BYPT BYPC SAEB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
+.subckt hesfuse_ctrl VDD VSS RD MRG DIN SAENB FSHI LRDY BRDY
++ BIASEN LDENB PRE RWL BYPT BYPC SATRACK SARESET SADRAIN
 
 * read allowed: RD high and FSOURCE low
 XIfs FSHI fshib VDD VSS hesfuse_ctrl_inv
 XNrd RD fshib rdokb VDD VSS hesfuse_ctrl_nand2
 XIrd rdokb rdok VDD VSS hesfuse_ctrl_inv
 
-* sense enable to the amplifiers, gated so that a blocked read never fires them
+* sense enable, gated so that a blocked read never fires the amplifiers
 XIse SAENB saen VDD VSS hesfuse_ctrl_inv
-XNse rdok saen saeb_n VDD VSS hesfuse_ctrl_nand2
-XIs1 saeb_n saeb_i VDD VSS hesfuse_ctrl_inv wn=0.65 wp=1.3
-XIs2 saeb_i SAEB VDD VSS hesfuse_ctrl_inv wn=1.3 wp=2.6
+XNse rdok saen sense_n VDD VSS hesfuse_ctrl_nand2
+XIsn sense_n sense VDD VSS hesfuse_ctrl_inv
 
-* read end follows the sense edge by four more gates
-* The amplifiers open their input switches on the same edge, so loads, PRE and RWL
-* always move after the inputs are held.
-XId1 SAEB sd1 VDD VSS hesfuse_ctrl_inv
+* amplifier timing, one copy for all eight columns
+* Each edge waits for the line that must move before it, taken at its driver, so the
+* switches open before the tails fire and close only after the tails and drains are
+* back at VSS. The lines reach every column within a few ps of each other.
+XNtr sense resetlateb track_i VDD VSS hesfuse_ctrl_nor2
+XItr1 track_i trackb VDD VSS hesfuse_ctrl_inv
+XItr2 trackb SATRACK VDD VSS hesfuse_ctrl_inv wn=0.84 wp=1.68
+* delay stages: L 0.5 for about 0.1 ns each
+XItl1 SATRACK tracklate1 VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+XItl2 tracklate1 tracklate2 VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+XItl3 tracklate2 tracklateb VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+
+XNrs sense tracklateb reset_n VDD VSS hesfuse_ctrl_nand2
+XIrs1 reset_n resetmid VDD VSS hesfuse_ctrl_inv wn=1.68 wp=3.36
+* reset driver: eight tails and their reset switches, about 90 fF with the wire
+XIrs2 resetmid SARESET VDD VSS hesfuse_ctrl_inv wn=6 wp=12
+XIrl1 SARESET resetlate1 VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+XIrl2 resetlate1 resetlate2 VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+XIrl3 resetlate2 resetlateb VDD VSS hesfuse_ctrl_inv lengthn=0.5 lengthp=0.5
+
+* late release of the drains
+* The input pair turns on with its drains still held at VSS. Released together with
+* the tail, the drains would supply part of the new channel charge and dip about
+* 0.5 V below VSS.
+XNdr resetmid resetlateb drain_n VDD VSS hesfuse_ctrl_nand2
+XIdr1 drain_n drainb VDD VSS hesfuse_ctrl_inv wn=0.84 wp=1.68
+XIdr2 drainb SADRAIN VDD VSS hesfuse_ctrl_inv wn=3 wp=6
+
+* read end: the loads, PRE and RWL move two gates after the switches have opened
+XId1 SATRACK sd1 VDD VSS hesfuse_ctrl_inv
 XId2 sd1 sd2 VDD VSS hesfuse_ctrl_inv
-XId3 sd2 sd3 VDD VSS hesfuse_ctrl_inv
-XId4 sd3 sd4 VDD VSS hesfuse_ctrl_inv
-XNac rdok sd4 actb VDD VSS hesfuse_ctrl_nand2
+XNac rdok sd2 actb VDD VSS hesfuse_ctrl_nand2
 XIac actb act VDD VSS hesfuse_ctrl_inv
 
-* bias and load enables
+* bias enable
 XIb1 actb biasen_i VDD VSS hesfuse_ctrl_inv
 XIb2 biasen_i biasenb VDD VSS hesfuse_ctrl_inv
 XIb3 biasenb BIASEN VDD VSS hesfuse_ctrl_inv wn=0.65 wp=1.3
-XIl1 act ldenb_i VDD VSS hesfuse_ctrl_inv
-XIl2 ldenb_i ldenb_n VDD VSS hesfuse_ctrl_slewinv
-XIl3 ldenb_n LDENB VDD VSS hesfuse_ctrl_slewinv
 
-* precharge held until the bias is ready
-XNpr act BRDY pre_n VDD VSS hesfuse_ctrl_nand2
-XIp1 pre_n pre_i VDD VSS hesfuse_ctrl_slewinv
+* loads at the end of the bias boost, precharge released at bias ready
+* The loads run only from the end of the boost, which saves about a third of the read
+* energy, and PRE holds the bit lines for the ready ramp's 15 ns after that.
+XNld act LRDY loads_n VDD VSS hesfuse_ctrl_nand2
+XIl2 loads_n ldenb_n VDD VSS hesfuse_ctrl_slewinv
+XIl3 ldenb_n LDENB VDD VSS hesfuse_ctrl_slewinv
+XNpr act BRDY ready_n VDD VSS hesfuse_ctrl_nand2
+XIp1 ready_n pre_i VDD VSS hesfuse_ctrl_slewinv
 XIp2 pre_i PRE VDD VSS hesfuse_ctrl_slewinv
 
 * read word line, slew-limited
@@ -116,33 +130,12 @@ XIt2 bypt_i BYPT VDD VSS hesfuse_ctrl_inv wn=0.65 wp=1.3
 XIc1 bypc_n bypc_i VDD VSS hesfuse_ctrl_inv
 XIc2 bypc_i BYPC VDD VSS hesfuse_ctrl_inv wn=0.65 wp=1.3
 
-* program select: PGM without RD, decoded by A[2:0]
-XIpg PGM pgmb VDD VSS hesfuse_ctrl_inv
-XNpg pgmb RD pgmok VDD VSS hesfuse_ctrl_nor2
-XIa0 A0 a0b VDD VSS hesfuse_ctrl_inv
-XIa1 A1 a1b VDD VSS hesfuse_ctrl_inv
-XIa2 A2 a2b VDD VSS hesfuse_ctrl_inv
-XNd0 pgmok a2b a1b a0b sel0b VDD VSS hesfuse_ctrl_nand4
-XNd1 pgmok a2b a1b A0 sel1b VDD VSS hesfuse_ctrl_nand4
-XNd2 pgmok a2b A1 a0b sel2b VDD VSS hesfuse_ctrl_nand4
-XNd3 pgmok a2b A1 A0 sel3b VDD VSS hesfuse_ctrl_nand4
-XNd4 pgmok A2 a1b a0b sel4b VDD VSS hesfuse_ctrl_nand4
-XNd5 pgmok A2 a1b A0 sel5b VDD VSS hesfuse_ctrl_nand4
-XNd6 pgmok A2 A1 a0b sel6b VDD VSS hesfuse_ctrl_nand4
-XNd7 pgmok A2 A1 A0 sel7b VDD VSS hesfuse_ctrl_nand4
-XIsel0 sel0b SEL0 VDD VSS hesfuse_ctrl_inv
-XIsel1 sel1b SEL1 VDD VSS hesfuse_ctrl_inv
-XIsel2 sel2b SEL2 VDD VSS hesfuse_ctrl_inv
-XIsel3 sel3b SEL3 VDD VSS hesfuse_ctrl_inv
-XIsel4 sel4b SEL4 VDD VSS hesfuse_ctrl_inv
-XIsel5 sel5b SEL5 VDD VSS hesfuse_ctrl_inv
-XIsel6 sel6b SEL6 VDD VSS hesfuse_ctrl_inv
-XIsel7 sel7b SEL7 VDD VSS hesfuse_ctrl_inv
-
 * estimated wire loads: the enables run along the eight columns, about 250 um
 Cpre PRE VSS 20f
 Cldenb LDENB VSS 20f
-Csaeb SAEB VSS 20f
+Csatrack SATRACK VSS 20f
+Csareset SARESET VSS 20f
+Csadrain SADRAIN VSS 20f
 Cbypt BYPT VSS 15f
 Cbypc BYPC VSS 15f
 Cbiasen BIASEN VSS 5f

@@ -37,9 +37,4 @@ XBT SL BYPT BL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 XBC SLB BYPC BLB VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* estimated wire loads: bit lines about 30 um, sense nodes local
-Cbl BL VSS 5f
-Cblb BLB VSS 5f
-Csl SL VSS 2f
-Cslb SLB VSS 2f
 .ends hesfuse_load

@@ -7,15 +7,18 @@
 Xvppsw VDD FSOURCE VPP VSS FSHI hesfuse_vppsw
 
 * bias and control
-Xbias VDD VSS IBIAS BIASEN VBP BRDY hesfuse_bias
-Xctrl VDD VSS RD PGM MRG DIN A0 A1 A2 SAENB FSHI BRDY
-+ BIASEN LDENB PRE RWL BYPT BYPC SAEB SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_ctrl
+Xbias VDD VSS IBIAS BIASEN VBP LRDY BRDY hesfuse_bias
+Xctrl VDD VSS RD MRG DIN SAENB FSHI LRDY BRDY
++ BIASEN LDENB PRE RWL BYPT BYPC SATRACK SARESET SADRAIN hesfuse_ctrl
+
+* program select
+Xdec VDD VSS RD PGM A0 A1 A2 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 hesfuse_dec
 
 * read columns, two to a drawn pair
-Xcp0 VDD VSS VBP LDENB PRE BYPT BYPC SAEB BL0 BLB0 BL1 BLB1 DOUT0 DOUT1 hesfuse_colpair
-Xcp1 VDD VSS VBP LDENB PRE BYPT BYPC SAEB BL2 BLB2 BL3 BLB3 DOUT2 DOUT3 hesfuse_colpair
-Xcp2 VDD VSS VBP LDENB PRE BYPT BYPC SAEB BL4 BLB4 BL5 BLB5 DOUT4 DOUT5 hesfuse_colpair
-Xcp3 VDD VSS VBP LDENB PRE BYPT BYPC SAEB BL6 BLB6 BL7 BLB7 DOUT6 DOUT7 hesfuse_colpair
+Xcp0 VDD VSS VBP LDENB PRE BYPT BYPC SATRACK SARESET SADRAIN BL0 BLB0 BL1 BLB1 DOUT0 DOUT1 hesfuse_colpair
+Xcp1 VDD VSS VBP LDENB PRE BYPT BYPC SATRACK SARESET SADRAIN BL2 BLB2 BL3 BLB3 DOUT2 DOUT3 hesfuse_colpair
+Xcp2 VDD VSS VBP LDENB PRE BYPT BYPC SATRACK SARESET SADRAIN BL4 BLB4 BL5 BLB5 DOUT4 DOUT5 hesfuse_colpair
+Xcp3 VDD VSS VBP LDENB PRE BYPT BYPC SATRACK SARESET SADRAIN BL6 BLB6 BL7 BLB7 DOUT6 DOUT7 hesfuse_colpair
 
 * program drivers
 Xpd0 VDD VPP VSS SEL0 DIN PD0 PDB0 hesfuse_pddrv

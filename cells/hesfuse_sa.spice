@@ -1,32 +1,10 @@
 * hesfuse_sa: isolated-input PMOS StrongARM sense amplifier with SR latch
 
-.subckt hesfuse_sa VDD VSS SAEB SL SLB DOUT
+.subckt hesfuse_sa VDD VSS TRACK RESET DRAINRESET SL SLB DOUT
 
-* sense timing
-* The switches open before the tail fires and close only after the reset has
-* pulled the tail and the internal nodes back down. Each edge waits for the other
-* signal through a short chain, so the order holds at every corner.
-Xsense SAEB sense VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84
-
-Xswgate sense resetlateb sw VDD VSS hesfuse_sa_nor2 wn=0.42 wp=0.84
-* delay stages: L 0.5 for about 0.1 ns each and low leakage
-Xswlate1 sw swlate1 VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-Xswlate2 swlate1 swlate2 VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-Xswlate3 swlate2 swlateb VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-
-Xrstgate sense swlateb resetpre VDD VSS hesfuse_sa_nand2 wn=0.84 wp=0.84
-Xrstbuf1 resetpre resetmid VDD VSS hesfuse_sa_inv wn=0.84 wp=1.68
-* reset driver: tail gate and tail reset, about 8 fF
-Xrstbuf2 resetmid reset VDD VSS hesfuse_sa_inv wn=1.68 wp=3.36
-Xrstlate1 reset resetlate1 VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-Xrstlate2 resetlate1 resetlate2 VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-Xrstlate3 resetlate2 resetlateb VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84 lengthn=0.5 lengthp=0.5
-
-* late release of the drains
-* The input pair turns on with its drains still held at VSS. Released together with
-* the tail, the drains would supply part of the new channel charge and dip about
-* 0.5 V below VSS.
-Xdrainrst resetmid resetlateb drainreset VDD VSS hesfuse_sa_nand2 wn=0.84 wp=1.68
+* TRACK closes the input switches, RESET holds the tail off and pulls it to VSS,
+* DRAINRESET holds the pair's drains and the latch outputs at VSS. hesfuse_ctrl
+* makes all three from SAENb for every column, in the order that the amplifier needs.
 
 * input isolation
 * Each input reaches its switch through a 50 kohm resistor. The switch charge
@@ -37,9 +15,9 @@ Xdrainrst resetmid resetlateb drainreset VDD VSS hesfuse_sa_nand2 wn=0.84 wp=1.6
 Xseries SL slin VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xseriesb SLB slinb VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * switches: minimum device passes 0 to 0.7 V at ss with 0.5 fC of channel charge
-Xswitch slin sw hold VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xswitch slin TRACK hold VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xswitchb slinb sw holdb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xswitchb slinb TRACK holdb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold capacitors: 22 fF MIM, 0.15% matching, tracking load near 37 fF with the gate
@@ -48,7 +26,7 @@ Xholdb holdb VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * tail
 * tail: W 4 um sources enough for the pair at sf and 1.62 V, L 0.2 for leakage
-Xtail tail reset VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2
+Xtail tail RESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
@@ -71,19 +49,19 @@ Xlatchnb set clear VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.5
 
 * reset to VSS
 * reset switches: each node back to VSS in well under the non-overlap time
-Xresettail tail reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xresettail tail RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xresetx x drainreset VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xresetx x DRAINRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xresetxb xb drainreset VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xresetxb xb DRAINRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * equalizer: the pair current runs through the drain resets until release, and
 * without it their mismatch would leave tens of mV between x and xb
-Xequalize x drainreset xb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+Xequalize x DRAINRESET xb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xresetclear clear drainreset VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xresetclear clear DRAINRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xresetset set drainreset VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+Xresetset set DRAINRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * SR latch, q high for DOUT = 1
@@ -98,32 +76,14 @@ Xlatchqb clearb q qb VDD VSS hesfuse_sa_nand2 wn=0.42 wp=0.84
 * DOUT driver: 20 fF plus wire in about 0.2 ns
 Xdrive qb DOUT VDD VSS hesfuse_sa_inv wn=1 wp=2
 
-* estimated wire loads
-Creset reset VSS 3f
-Cdrainreset drainreset VSS 2f
-Csw sw VSS 2f
-Chold hold VSS 1f
-Cholb holdb VSS 1f
 .ends hesfuse_sa
 
-.subckt hesfuse_sa_inv in out VDD VSS wn=0.42 wp=0.84 lengthn=0.15 lengthp=0.2
-XMN out in VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lengthn}
+.subckt hesfuse_sa_inv in out VDD VSS wn=0.42 wp=0.84
+XMN out in VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
 + ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP out in VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lengthp}
+XMP out in VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2
 + ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends hesfuse_sa_inv
-
-* stacked PMOS drawn at twice the given width
-.subckt hesfuse_sa_nor2 a b out VDD VSS wn=0.42 wp=0.84 lengthn=0.15 lengthp=0.2
-XMNA out a VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lengthn}
-+ ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMNB out b VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lengthn}
-+ ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMPA mid a VDD VDD sky130_fd_pr__pfet_01v8 w={2*wp} l={lengthp}
-+ ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-XMPB out b mid VDD sky130_fd_pr__pfet_01v8 w={2*wp} l={lengthp}
-+ ad={2*wp*0.29} as={2*wp*0.29} pd={2*(2*wp+0.29)} ps={2*(2*wp+0.29)}
-.ends hesfuse_sa_nor2
 
 * stacked NMOS drawn at twice the given width
 .subckt hesfuse_sa_nand2 a b out VDD VSS wn=0.42 wp=0.84

@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
 """Trip resistance of each bit from the trip bench's read records.
 
-The trip bench searches the blown fuse of every bit in each mode and polarity and
-writes one line a read. A read is right when DOUT equals the polarity searched, and a
-higher blown resistance must read right, so each bit's trip lies between its highest
-wrong read and the lowest right read above it. We report the geometric mean of the two.
+The trip bench searches the blown fuse of every bit and writes one line a read. A read
+is right when DOUT equals the polarity searched, and a higher blown resistance must
+read right, so each bit's trip lies between its highest wrong read (or the search's
+lower end) and the lowest right read above it. Each figure takes the end of that
+bracket on the side of its row's limit: the upper end for the normal trip and the
+highest margin trip, the lower end for the lowest margin trip.
+
+The normal search takes each bit on one polarity only, the one that its balanced read
+(both fuses at the twin's resistance) reads wrong, because the other polarity then
+trips below the twin. A bit searched on the other polarity is an error.
 """
 
 import argparse
@@ -14,7 +20,7 @@ import sys
 
 import numpy as np
 
-SEARCHES = ("normal_1", "normal_0", "margin_1", "margin_0")
+SEARCHES = ("normal", "margin_1", "margin_0")
 
 
 class RecordError(Exception):
@@ -22,11 +28,16 @@ class RecordError(Exception):
 
 
 def read_records(path):
-    """Parse a record file into {search: (polarity, bits, ohms, douts)}."""
+    """Parse a record file into {search: (polarities, bits, ohms, douts, range)}, with the
+    latch start value under "start" and the balanced read's DOUT of each bit under
+    "balance"."""
     if not os.path.isfile(path):
         raise RecordError(f"{path}: no record file")
     header = None
-    expected_reads = None
+    start = None
+    balance = {}
+    expected_reads = {}
+    ranges = {}
     searches = {}
     ended = False
     with open(path) as handle:
@@ -37,21 +48,31 @@ def read_records(path):
             try:
                 if words[0] == "hesfuse_trip_records":
                     header = int(words[1])
-                elif words[0] == "reads":
-                    expected_reads = int(words[1])
+                elif words[0] == "start":
+                    start = int(words[1])
+                    if start not in (0, 1):
+                        raise ValueError(line)
+                elif words[0] == "balance":
+                    bit, dout = int(words[1]), float(words[2])
+                    if not 0 <= bit < 8 or not math.isfinite(dout):
+                        raise ValueError(line)
+                    balance[bit] = dout
                 elif words[0] == "search":
-                    name, polarity = words[1], int(words[2])
-                    if name not in SEARCHES or polarity not in (0, 1):
+                    name, reads = words[1], int(words[2])
+                    low, high = float(words[3]), float(words[4])
+                    if name not in SEARCHES or reads < 1 or not 0 < low < high:
                         raise ValueError(line)
-                    searches[name] = (polarity, [], [], [])
+                    searches[name] = ([], [], [], [])
+                    expected_reads[name] = reads
+                    ranges[name] = (low, high)
                 elif words[0] == "read":
-                    name, bit, ohm, dout = words[1], int(words[2]), float(words[3]), float(words[4])
-                    if name not in searches or not 0 <= bit < 8 or not ohm > 0 or not math.isfinite(dout):
+                    name, bit, polarity = words[1], int(words[2]), int(words[3])
+                    ohm, dout = float(words[4]), float(words[5])
+                    if (name not in searches or not 0 <= bit < 8 or polarity not in (0, 1)
+                            or not ohm > 0 or not math.isfinite(dout)):
                         raise ValueError(line)
-                    _, bits, ohms, douts = searches[name]
-                    bits.append(bit)
-                    ohms.append(ohm)
-                    douts.append(dout)
+                    for column, value in zip(searches[name], (polarity, bit, ohm, dout)):
+                        column.append(value)
                 elif words[0] == "end":
                     ended = True
                 else:
@@ -60,59 +81,70 @@ def read_records(path):
                 raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'")
             if ended:
                 break
-    if header != 1:
-        raise RecordError(f"{path}: no 'hesfuse_trip_records 1' header")
+    if header != 3:
+        raise RecordError(f"{path}: no 'hesfuse_trip_records 3' header")
     if not ended:
         raise RecordError(f"{path}: truncated, no 'end' line")
-    if expected_reads is None:
-        raise RecordError(f"{path}: no 'reads' line")
+    if start is None:
+        raise RecordError(f"{path}: no 'start' line")
+    missing = [bit for bit in range(8) if bit not in balance]
+    if missing:
+        raise RecordError(f"{path}: no balanced read of bit {missing[0]}")
     missing = [name for name in SEARCHES if name not in searches]
     if missing:
         raise RecordError(f"{path}: searches missing: {' '.join(missing)}")
-    result = {}
-    for name, (polarity, bits, ohms, douts) in searches.items():
+    result = {"start": start, "balance": balance}
+    for name, (polarities, bits, ohms, douts) in searches.items():
         bits = np.array(bits, dtype=int)
         for bit in range(8):
             count = int(np.sum(bits == bit))
-            if count != expected_reads:
-                raise RecordError(f"{path}: {name} bit {bit} has {count} reads, expected {expected_reads}")
-        result[name] = (polarity, bits, np.array(ohms), np.array(douts))
+            if count != expected_reads[name]:
+                raise RecordError(f"{path}: {name} bit {bit} has {count} reads,"
+                                  f" expected {expected_reads[name]}")
+        result[name] = (np.array(polarities, dtype=int), bits, np.array(ohms), np.array(douts),
+                        ranges[name])
     return result
 
 
-def bit_trip(ohms, right, label):
-    """Trip of one bit from its reads; raises where the reads do not bracket a trip."""
+def bit_bracket(ohms, right, low, label):
+    """Lower and upper end of one bit's trip; raises where the reads do not bracket it."""
     if not np.any(right):
         raise RecordError(f"{label}: no right read up to {ohms.max():g} ohm")
-    if not np.any(~right):
-        return float(ohms.min())
-    highest_wrong = ohms[~right].max()
+    highest_wrong = ohms[~right].max() if np.any(~right) else low
     right_above = ohms[right & (ohms > highest_wrong)]
     if right_above.size == 0:
         raise RecordError(f"{label}: right only below wrong reads, so the polarity looks swapped")
-    return float(math.sqrt(highest_wrong * right_above.min()))
+    return float(highest_wrong), float(right_above.min())
 
 
 def trips(records, vdd):
-    """Per-search arrays of eight trips, in ohms."""
+    """Per-search arrays of eight (lower, upper) brackets, in ohms."""
     table = {}
     for name in SEARCHES:
-        polarity, bits, ohms, douts = records[name]
-        reads_one = douts > vdd / 2
-        right = reads_one if polarity == 1 else ~reads_one
-        table[name] = np.array([
-            bit_trip(ohms[bits == bit], right[bits == bit], f"{name} bit {bit}")
-            for bit in range(8)])
+        polarities, bits, ohms, douts, (low, _) = records[name]
+        right = (douts > vdd / 2) == (polarities == 1)
+        values = []
+        for bit in range(8):
+            mine = bits == bit
+            searched = set(polarities[mine].tolist())
+            if name == "normal":
+                wanted = 0 if records["balance"][bit] > vdd / 2 else 1
+                if searched != {wanted}:
+                    raise RecordError(f"normal bit {bit}: searched on polarity"
+                                      f" {sorted(searched)}, its balanced read asks for {wanted}")
+            elif searched != {int(name[-1])}:
+                raise RecordError(f"{name} bit {bit}: searched on polarity {sorted(searched)}")
+            values.append(bit_bracket(ohms[mine], right[mine], low, f"{name} bit {bit}"))
+        table[name] = np.array(values)
     return table
 
 
 def figures(table):
-    normal = np.concatenate([table["normal_1"], table["normal_0"]])
     margin = np.concatenate([table["margin_1"], table["margin_0"]])
     return {
-        "normal_kohm": normal.max() / 1e3,
-        "margin_min_kohm": margin.min() / 1e3,
-        "margin_max_kohm": margin.max() / 1e3,
+        "normal_kohm": table["normal"][:, 1].max() / 1e3,
+        "margin_min_kohm": margin[:, 0].min() / 1e3,
+        "margin_max_kohm": margin[:, 1].max() / 1e3,
     }
 
 
@@ -131,7 +163,8 @@ def main(argv=None):
         print(f"trip: {error}", file=sys.stderr)
         return 1
     for name in SEARCHES:
-        print("# " + name + " ohm: " + " ".join(f"{value:.0f}" for value in table[name]))
+        print("# " + name + " ohm: " + " ".join(f"{lower:.0f}-{upper:.0f}"
+                                                 for lower, upper in table[name]))
     for name, value in figures(table).items():
         print(f"{name} = {value:.4f}")
     return 0

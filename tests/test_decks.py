@@ -12,7 +12,7 @@ BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 @pytest.mark.parametrize("name", ["macro", "trip", "program"])
 def test_generated_deck_is_current(tmp_path, name):
     for entry in os.listdir(BENCHES):
-        if entry.endswith(".py"):
+        if entry.endswith((".py", ".inc")):
             shutil.copy(os.path.join(BENCHES, entry), tmp_path)
     subprocess.run([sys.executable, str(tmp_path / f"make_{name}.py")], check=True)
     assert filecmp.cmp(tmp_path / f"{name}.sp", os.path.join(BENCHES, f"{name}.sp"), shallow=False)

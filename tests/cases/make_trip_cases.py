@@ -6,44 +6,57 @@ import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.8
-RANGES = {"normal": (20.0, 5000.0), "margin": (2000.0, 40000.0)}
-STEPS = 7
+# reads, lowest and highest resistance of each search, as in the trip bench
+RANGES = {"normal": (6, 100.0, 3000.0), "margin": (5, 5500.0, 17500.0)}
 
 # true trips in ohm, bit 0 to 7, unequal so that the worst bit is unique
 KNOWN = {
-    "normal_1": [150, 180, 120, 930, 130, 140, 160, 170],
-    "normal_0": [110, 105, 125, 135, 1210, 115, 100, 145],
+    "normal": [150, 180, 120, 930, 1210, 140, 160, 170],
     "margin_1": [10200, 9800, 10100, 9900, 10000, 10300, 10050, 9950],
     "margin_0": [10150, 10250, 7300, 10000, 9850, 10100, 13900, 9900],
 }
+# trips just past each row's limit, on one bit each
+EDGES = {
+    "normal": [150, 180, 120, 930, 2530, 140, 160, 170],
+    "margin_1": [10200, 9800, 10100, 5900, 10000, 10300, 10050, 9950],
+    "margin_0": [10150, 10250, 9300, 10000, 9850, 10100, 16200, 9900],
+}
+# polarity of each bit's normal search, which its balanced read decides
+NORMAL_POLARITY = [1, 0, 0, 1, 0, 1, 1, 0]
 
 
-def search(trip, low, high):
+def search(trip, reads, low, high):
     """Reads of a log bisection, as the trip bench makes them."""
-    reads = []
-    for _ in range(STEPS):
+    points = []
+    for _ in range(reads):
         middle = math.sqrt(low * high)
         right = middle > trip
-        reads.append((middle, right))
+        points.append((middle, right))
         if right:
             high = middle
         else:
             low = middle
-    return reads
+    return points
 
 
-def lines(known, order=range(8), scale=1.0, invert=(), end=True):
-    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 1", f"reads {STEPS}"]
+def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=()):
+    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 3", "start 0"]
+    # a bit whose normal search is polarity 1 reads 0 with balanced fuses
+    out += [f"balance {bit} {(1 - NORMAL_POLARITY[bit]) * VDD:.4f}" for bit in order]
     for name, values in known.items():
-        polarity = int(name[-1])
-        out.append(f"search {name} {polarity}")
-        low, high = RANGES[name.split("_")[0]]
+        reads, low, high = RANGES[name.split("_")[0]]
+        out.append(f"search {name} {reads} {low:g} {high:g}")
         for bit in order:
-            for ohm, right in search(values[bit], low, high):
+            if name == "normal":
+                polarity = NORMAL_POLARITY[bit] ^ (bit in misled)
+            else:
+                polarity = int(name[-1])
+            for ohm, right in search(values[bit], reads, low, high):
                 one = right if polarity == 1 else not right
                 if name in invert:
                     one = not one
-                out.append(f"read {name} {bit} {ohm * scale:.3f} {VDD if one else 0.0:.4f}")
+                out.append(f"read {name} {bit} {polarity} {ohm * scale:.3f}"
+                           f" {VDD if one else 0.0:.4f}")
     if end:
         out.append("end")
     return out
@@ -59,11 +72,13 @@ def main():
     write("trip_reversed.rec", lines(KNOWN, order=range(7, -1, -1)))
     write("trip_doubled.rec", lines(KNOWN, scale=2.0))
     write("trip_swapped.rec", lines(KNOWN, invert=("margin_0",)))
+    write("trip_wrong_polarity.rec", lines(KNOWN, misled=(3,)))
+    write("trip_edges.rec", lines(EDGES))
     full = lines(KNOWN)
     write("trip_truncated.rec", full[: len(full) // 2])
     write("trip_short_bit.rec", [line for line in full if line != full[20]])
     garbled = list(full)
-    garbled[30] = "read margin_1 3 l0k 1.8"
+    garbled[30] = "read normal 3 1 l0k 1.8"
     write("trip_garbled.rec", garbled)
 
 
