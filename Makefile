@@ -5,7 +5,8 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest signoff decks cases layout $(filter-out macro,$(BENCHES))
+.PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range \
+	$(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
 macro: benches/macro.sp
@@ -44,3 +45,34 @@ cases:
 # the drawn core, build/gds/hesfuse_colpair.gds (KLayout's Python module)
 layout:
 	$${PYTHON_EXE:-python3} layout/hesfuse_colpair.py
+
+# records made outside CI, each written to build/ and copied into doc/ by hand
+# 48 mismatch samples of the trip bench at ff and sf, another seed than CI's
+mismatch: layout
+	mkdir -p build
+	signoff sim $(CONFIG) trip --corner ff,sf --samples 48 --seed 7 --out build/mismatch \
+		| tee build/mismatch.log
+
+# every bench once at each crossing of the ranges that no locked corner covers
+CROSSINGS := ss_hot:105 ff_low_supply:105 ff_cold:-40 sf_hot:105 fs_cold:-40 \
+	ff_rc_high:105 ss_rc_low:-40
+crossings: layout
+	mkdir -p build/crossings
+	sed 's#^include = .*#include = "$(CORE)"#; s#^name = .*#name = "hesfuse_core_crossings"#' \
+		benches/crossings.toml > build/crossings/core.toml
+	@for item in $(CROSSINGS); do corner=$${item%%:*}; temp=$${item##*:}; \
+		signoff sim benches/crossings.toml macro trip access fusepeak program power startup \
+			--corner $$corner --at temp=$$temp --samples 0 --out build/crossings/$$corner \
+			> build/crossings/$$corner.log 2>&1; \
+		signoff sim build/crossings/core.toml core --corner $$corner \
+			--out build/crossings/core_$$corner > build/crossings/core_$$corner.log 2>&1; \
+		grep -h "^[a-z]* $$corner" build/crossings/$$corner.log build/crossings/core_$$corner.log; \
+	done
+
+# fusepeak and trip at both ends of the IBIAS range, and the trip's spread at the low end
+bias-range: layout
+	mkdir -p build
+	signoff sim $(CONFIG) fusepeak trip --corner ff,ss --at ibias_ref=0.8u,1.2u --samples 0 \
+		--out build/bias_range | tee build/bias_range.log
+	signoff sim $(CONFIG) trip --corner ff --at ibias_ref=0.8u --samples 16 \
+		--out build/bias_range_mismatch | tee build/bias_range_mismatch.log

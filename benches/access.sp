@@ -1,14 +1,14 @@
 hesfuse access bench: read request to valid DOUT at the shortest working t_SAE
 * Bits 0 and 1 have the true fuse at 2.5 kohm, bits 2 and 3 at 50 kohm, bits 4 and 5
 * the complement fuse at 2.5 kohm and bits 6 and 7 at 50 kohm, so DOUT = 0x0F. Every
-* latch starts at the wrong value. t_SAE is bisected between 20 and 250 ns for the
-* shortest value at which every bit reads right with its sense-node difference within
-* 10% of the one at 250 ns. The second condition matters: while PRE still holds the bit
+* latch starts at the wrong value. After a first read at 250 ns, t_SAE is bisected
+* between 40 and 150 ns, to 0.9 ns, for the shortest value at which every bit reads
+* right with its sense-node difference within 10% of the one at 250 ns. The second condition matters: while PRE still holds the bit
 * lines, a fraction of a millivolt separates SL and SLB, which a nominal amplifier
 * with no offset resolves but a real one does not.
 
 .include hesfuse_readpath.inc
-.option klu
+.option klu bypass=1
 
 .param fuse_r_t0 = 2.5k fuse_r_t1 = 2.5k fuse_r_t2 = 50k fuse_r_t3 = 50k
 .param fuse_r_c4 = 2.5k fuse_r_c5 = 2.5k fuse_r_c6 = 50k fuse_r_c7 = 50k
@@ -29,11 +29,11 @@ Vdin din_drv 0 0
 .control
 set num_threads=1
 compose expected values 1 1 1 1 0 0 0 0
-let low = 20n
+let low = 40n
 let high = 250n
 let best_sae = 0
 let step = 0
-while step < 7
+while step < 8
   * the longest t_SAE first, then bisection
   if step = 0
     let sae = high
@@ -133,6 +133,9 @@ while step < 7
   end
   if read_right > 0.5
     let high = sae
+    if step = 0
+      let high = 150n
+    end
     let best_sae = sae
     let best_access = {$plotname}.access
     let best_vbp = {$plotname}.vbp_error

@@ -2,16 +2,16 @@ hesfuse fusepeak bench: peak current through every intact fuse during reads
 * The byte holds 0xA5. A normal read, then a margin read with DIN = 1, each over both
 * RWL edges and both SAENb edges, on the read path. In the margin read the bits that
 * hold 1 have the reference on their intact side and the bits that hold 0 have it on
-* their blown side, so both cases are covered. MRG and DIN move exactly t_mode_hold
-* after the first RD fall and exactly t_mode_setup before the second RD rise.
+* their blown side, so both cases are covered. RD stays low for t_rd_low between the reads, and MRG and
+* DIN move exactly t_mode_setup before the second RD rise.
 
 .include hesfuse_readpath.inc
 .option klu
 
 .param fuse_r_t0 = 50k fuse_r_c1 = 50k fuse_r_t2 = 50k fuse_r_c3 = 50k
 .param fuse_r_c4 = 50k fuse_r_t5 = 50k fuse_r_c6 = 50k fuse_r_t7 = 50k
-.param t_start = 10n t_period = {1n + t_rd + t_mode_hold + t_mode_setup}
-.param t_mode = {t_start + 1n + t_rd + t_mode_hold}
+.param t_start = 10n t_period = {1n + t_rd + t_rd_low}
+.param t_mode = {t_start + t_period - t_mode_setup}
 .csparam t_stop = {t_start + 2*t_period}
 
 Vvdd VDD 0 {vdd}
@@ -45,5 +45,12 @@ let i_c7 = abs(v(fsource)-v(xarr.xc7.fn))/v(xarr.xc7.xfuse.rnow)
 let peak = max(peak, vecmax(i_c7))
 let i_unblown_ua = peak*1e6
 echo "i_unblown_ua = $&i_unblown_ua"
+
+* how long before RD falls the read word line is below 0.5 V, which sets the MRG and DIN hold
+let half = v(vdd)[0]/2
+meas tran t_rd_fall when v(rd)=$&half fall=1
+meas tran t_rwl_low when v(rwl)=0.5 fall=1
+let rwl_lead_ns = (t_rd_fall - t_rwl_low)*1e9
+echo "rwl_lead_ns = $&rwl_lead_ns"
 .endc
 .end

@@ -3,7 +3,10 @@
 * -40 C, access bench on the schematic)
 .param t_sae = 105n
 .param t_rd = 150n
+* RD low between reads, for the bias, its ramps and the amplifiers to reset
+.param t_rd_low = 100n
 * MRG and DIN: steady from t_mode_setup before RD rises until t_mode_hold after RD
-* falls, which covers RWL falling below the read devices' threshold at ss, -40 C
+* falls. The real bound is the read word line: the bypasses follow MRG and DIN while
+* RWL is up, and RWL is below 0.5 V before RD falls at every corner (fusepeak bench).
 .param t_mode_setup = 10n
-.param t_mode_hold = 60n
+.param t_mode_hold = 0n

@@ -2,111 +2,111 @@ hesfuse macro bench: program a pattern bit by bit and read it back
 * Written by benches/make_macro.py; change that script, not this deck.
 
 .include hesfuse_harness.inc
-.option klu
+.option klu bypass=1
 
 .param fuse_t_blow = 1e-07
 
 Vvdd VDD 0 {vdd}
 Vfs fsource_drv 0 PWL(
 + 0 0 3e-07 0 5e-07 {vfsource} 1e-06 {vfsource}
-+ 1.2e-06 0 1.84e-06 0 2.04e-06 {vfsource} 2.54e-06 {vfsource}
-+ 2.74e-06 0 3.38e-06 0 3.58e-06 {vfsource} 4.08e-06 {vfsource}
-+ 4.28e-06 0 4.92e-06 0 5.12e-06 {vfsource} 5.62e-06 {vfsource}
-+ 5.82e-06 0 6.46e-06 0 6.66e-06 {vfsource} 7.16e-06 {vfsource}
-+ 7.36e-06 0 8e-06 0 8.2e-06 {vfsource} 8.7e-06 {vfsource}
-+ 8.9e-06 0 9.54e-06 0 9.74e-06 {vfsource} 1.024e-05 {vfsource}
-+ 1.044e-05 0 1.108e-05 0 1.128e-05 {vfsource} 1.178e-05 {vfsource}
-+ 1.198e-05 0 1.328e-05 0 1.348e-05 {vfsource})
++ 1.2e-06 0 1.9e-06 0 2.1e-06 {vfsource} 2.6e-06 {vfsource}
++ 2.8e-06 0 3.5e-06 0 3.7e-06 {vfsource} 4.2e-06 {vfsource}
++ 4.4e-06 0 5.1e-06 0 5.3e-06 {vfsource} 5.8e-06 {vfsource}
++ 6e-06 0 6.7e-06 0 6.9e-06 {vfsource} 7.4e-06 {vfsource}
++ 7.6e-06 0 8.3e-06 0 8.5e-06 {vfsource} 9e-06 {vfsource}
++ 9.2e-06 0 9.9e-06 0 1.01e-05 {vfsource} 1.06e-05 {vfsource}
++ 1.08e-05 0 1.15e-05 0 1.17e-05 {vfsource} 1.22e-05 {vfsource}
++ 1.24e-05 0 1.385e-05 0 1.405e-05 {vfsource})
 Vrd rd_drv 0 PWL(
 + 0 0 1.31e-06 0 1.311e-06 {vdd} {1.31e-06+t_rd} {vdd}
-+ {1.31e-06+t_rd+1n} 0 1.53e-06 0 1.531e-06 {vdd} {1.53e-06+t_rd} {vdd}
-+ {1.53e-06+t_rd+1n} 0 2.85e-06 0 2.851e-06 {vdd} {2.85e-06+t_rd} {vdd}
-+ {2.85e-06+t_rd+1n} 0 3.07e-06 0 3.071e-06 {vdd} {3.07e-06+t_rd} {vdd}
-+ {3.07e-06+t_rd+1n} 0 4.39e-06 0 4.391e-06 {vdd} {4.39e-06+t_rd} {vdd}
-+ {4.39e-06+t_rd+1n} 0 4.61e-06 0 4.611e-06 {vdd} {4.61e-06+t_rd} {vdd}
-+ {4.61e-06+t_rd+1n} 0 5.93e-06 0 5.931e-06 {vdd} {5.93e-06+t_rd} {vdd}
-+ {5.93e-06+t_rd+1n} 0 6.15e-06 0 6.151e-06 {vdd} {6.15e-06+t_rd} {vdd}
-+ {6.15e-06+t_rd+1n} 0 7.47e-06 0 7.471e-06 {vdd} {7.47e-06+t_rd} {vdd}
-+ {7.47e-06+t_rd+1n} 0 7.69e-06 0 7.691e-06 {vdd} {7.69e-06+t_rd} {vdd}
-+ {7.69e-06+t_rd+1n} 0 9.01e-06 0 9.011e-06 {vdd} {9.01e-06+t_rd} {vdd}
-+ {9.01e-06+t_rd+1n} 0 9.23e-06 0 9.231e-06 {vdd} {9.23e-06+t_rd} {vdd}
-+ {9.23e-06+t_rd+1n} 0 1.055e-05 0 1.0551e-05 {vdd} {1.055e-05+t_rd} {vdd}
-+ {1.055e-05+t_rd+1n} 0 1.077e-05 0 1.0771e-05 {vdd} {1.077e-05+t_rd} {vdd}
-+ {1.077e-05+t_rd+1n} 0 1.209e-05 0 1.2091e-05 {vdd} {1.209e-05+t_rd} {vdd}
-+ {1.209e-05+t_rd+1n} 0 1.231e-05 0 1.2311e-05 {vdd} {1.231e-05+t_rd} {vdd}
-+ {1.231e-05+t_rd+1n} 0 1.253e-05 0 1.2531e-05 {vdd} {1.253e-05+t_rd} {vdd}
-+ {1.253e-05+t_rd+1n} 0 1.275e-05 0 1.2751e-05 {vdd} {1.275e-05+t_rd} {vdd}
-+ {1.275e-05+t_rd+1n} 0 1.297e-05 0 1.2971e-05 {vdd} {1.297e-05+t_rd} {vdd}
-+ {1.297e-05+t_rd+1n} 0 1.359e-05 0 1.3591e-05 {vdd} {1.359e-05+t_rd} {vdd}
-+ {1.359e-05+t_rd+1n} 0)
++ {1.31e-06+t_rd+1n} 0 1.56e-06 0 1.561e-06 {vdd} {1.56e-06+t_rd} {vdd}
++ {1.56e-06+t_rd+1n} 0 2.91e-06 0 2.911e-06 {vdd} {2.91e-06+t_rd} {vdd}
++ {2.91e-06+t_rd+1n} 0 3.16e-06 0 3.161e-06 {vdd} {3.16e-06+t_rd} {vdd}
++ {3.16e-06+t_rd+1n} 0 4.51e-06 0 4.511e-06 {vdd} {4.51e-06+t_rd} {vdd}
++ {4.51e-06+t_rd+1n} 0 4.76e-06 0 4.761e-06 {vdd} {4.76e-06+t_rd} {vdd}
++ {4.76e-06+t_rd+1n} 0 6.11e-06 0 6.111e-06 {vdd} {6.11e-06+t_rd} {vdd}
++ {6.11e-06+t_rd+1n} 0 6.36e-06 0 6.361e-06 {vdd} {6.36e-06+t_rd} {vdd}
++ {6.36e-06+t_rd+1n} 0 7.71e-06 0 7.711e-06 {vdd} {7.71e-06+t_rd} {vdd}
++ {7.71e-06+t_rd+1n} 0 7.96e-06 0 7.961e-06 {vdd} {7.96e-06+t_rd} {vdd}
++ {7.96e-06+t_rd+1n} 0 9.31e-06 0 9.311e-06 {vdd} {9.31e-06+t_rd} {vdd}
++ {9.31e-06+t_rd+1n} 0 9.56e-06 0 9.561e-06 {vdd} {9.56e-06+t_rd} {vdd}
++ {9.56e-06+t_rd+1n} 0 1.091e-05 0 1.0911e-05 {vdd} {1.091e-05+t_rd} {vdd}
++ {1.091e-05+t_rd+1n} 0 1.116e-05 0 1.1161e-05 {vdd} {1.116e-05+t_rd} {vdd}
++ {1.116e-05+t_rd+1n} 0 1.251e-05 0 1.2511e-05 {vdd} {1.251e-05+t_rd} {vdd}
++ {1.251e-05+t_rd+1n} 0 1.276e-05 0 1.2761e-05 {vdd} {1.276e-05+t_rd} {vdd}
++ {1.276e-05+t_rd+1n} 0 1.301e-05 0 1.3011e-05 {vdd} {1.301e-05+t_rd} {vdd}
++ {1.301e-05+t_rd+1n} 0 1.326e-05 0 1.3261e-05 {vdd} {1.326e-05+t_rd} {vdd}
++ {1.326e-05+t_rd+1n} 0 1.351e-05 0 1.3511e-05 {vdd} {1.351e-05+t_rd} {vdd}
++ {1.351e-05+t_rd+1n} 0 1.416e-05 0 1.4161e-05 {vdd} {1.416e-05+t_rd} {vdd}
++ {1.416e-05+t_rd+1n} 0)
 Vse saenb_drv 0 PWL(
 + 0 {vdd} {1.31e-06+t_sae} {vdd} {1.31e-06+t_sae+1n} 0 {1.31e-06+t_rd} 0
-+ {1.31e-06+t_rd+1n} {vdd} {1.53e-06+t_sae} {vdd} {1.53e-06+t_sae+1n} 0 {1.53e-06+t_rd} 0
-+ {1.53e-06+t_rd+1n} {vdd} {2.85e-06+t_sae} {vdd} {2.85e-06+t_sae+1n} 0 {2.85e-06+t_rd} 0
-+ {2.85e-06+t_rd+1n} {vdd} {3.07e-06+t_sae} {vdd} {3.07e-06+t_sae+1n} 0 {3.07e-06+t_rd} 0
-+ {3.07e-06+t_rd+1n} {vdd} {4.39e-06+t_sae} {vdd} {4.39e-06+t_sae+1n} 0 {4.39e-06+t_rd} 0
-+ {4.39e-06+t_rd+1n} {vdd} {4.61e-06+t_sae} {vdd} {4.61e-06+t_sae+1n} 0 {4.61e-06+t_rd} 0
-+ {4.61e-06+t_rd+1n} {vdd} {5.93e-06+t_sae} {vdd} {5.93e-06+t_sae+1n} 0 {5.93e-06+t_rd} 0
-+ {5.93e-06+t_rd+1n} {vdd} {6.15e-06+t_sae} {vdd} {6.15e-06+t_sae+1n} 0 {6.15e-06+t_rd} 0
-+ {6.15e-06+t_rd+1n} {vdd} {7.47e-06+t_sae} {vdd} {7.47e-06+t_sae+1n} 0 {7.47e-06+t_rd} 0
-+ {7.47e-06+t_rd+1n} {vdd} {7.69e-06+t_sae} {vdd} {7.69e-06+t_sae+1n} 0 {7.69e-06+t_rd} 0
-+ {7.69e-06+t_rd+1n} {vdd} {9.01e-06+t_sae} {vdd} {9.01e-06+t_sae+1n} 0 {9.01e-06+t_rd} 0
-+ {9.01e-06+t_rd+1n} {vdd} {9.23e-06+t_sae} {vdd} {9.23e-06+t_sae+1n} 0 {9.23e-06+t_rd} 0
-+ {9.23e-06+t_rd+1n} {vdd} {1.055e-05+t_sae} {vdd} {1.055e-05+t_sae+1n} 0 {1.055e-05+t_rd} 0
-+ {1.055e-05+t_rd+1n} {vdd} {1.077e-05+t_sae} {vdd} {1.077e-05+t_sae+1n} 0 {1.077e-05+t_rd} 0
-+ {1.077e-05+t_rd+1n} {vdd} {1.209e-05+t_sae} {vdd} {1.209e-05+t_sae+1n} 0 {1.209e-05+t_rd} 0
-+ {1.209e-05+t_rd+1n} {vdd} {1.231e-05+t_sae} {vdd} {1.231e-05+t_sae+1n} 0 {1.231e-05+t_rd} 0
-+ {1.231e-05+t_rd+1n} {vdd} {1.253e-05+t_sae} {vdd} {1.253e-05+t_sae+1n} 0 {1.253e-05+t_rd} 0
-+ {1.253e-05+t_rd+1n} {vdd} {1.275e-05+t_sae} {vdd} {1.275e-05+t_sae+1n} 0 {1.275e-05+t_rd} 0
-+ {1.275e-05+t_rd+1n} {vdd} {1.297e-05+t_sae} {vdd} {1.297e-05+t_sae+1n} 0 {1.297e-05+t_rd} 0
-+ {1.297e-05+t_rd+1n} {vdd} {1.359e-05+t_sae} {vdd} {1.359e-05+t_sae+1n} 0 {1.359e-05+t_rd} 0
-+ {1.359e-05+t_rd+1n} {vdd})
++ {1.31e-06+t_rd+1n} {vdd} {1.56e-06+t_sae} {vdd} {1.56e-06+t_sae+1n} 0 {1.56e-06+t_rd} 0
++ {1.56e-06+t_rd+1n} {vdd} {2.91e-06+t_sae} {vdd} {2.91e-06+t_sae+1n} 0 {2.91e-06+t_rd} 0
++ {2.91e-06+t_rd+1n} {vdd} {3.16e-06+t_sae} {vdd} {3.16e-06+t_sae+1n} 0 {3.16e-06+t_rd} 0
++ {3.16e-06+t_rd+1n} {vdd} {4.51e-06+t_sae} {vdd} {4.51e-06+t_sae+1n} 0 {4.51e-06+t_rd} 0
++ {4.51e-06+t_rd+1n} {vdd} {4.76e-06+t_sae} {vdd} {4.76e-06+t_sae+1n} 0 {4.76e-06+t_rd} 0
++ {4.76e-06+t_rd+1n} {vdd} {6.11e-06+t_sae} {vdd} {6.11e-06+t_sae+1n} 0 {6.11e-06+t_rd} 0
++ {6.11e-06+t_rd+1n} {vdd} {6.36e-06+t_sae} {vdd} {6.36e-06+t_sae+1n} 0 {6.36e-06+t_rd} 0
++ {6.36e-06+t_rd+1n} {vdd} {7.71e-06+t_sae} {vdd} {7.71e-06+t_sae+1n} 0 {7.71e-06+t_rd} 0
++ {7.71e-06+t_rd+1n} {vdd} {7.96e-06+t_sae} {vdd} {7.96e-06+t_sae+1n} 0 {7.96e-06+t_rd} 0
++ {7.96e-06+t_rd+1n} {vdd} {9.31e-06+t_sae} {vdd} {9.31e-06+t_sae+1n} 0 {9.31e-06+t_rd} 0
++ {9.31e-06+t_rd+1n} {vdd} {9.56e-06+t_sae} {vdd} {9.56e-06+t_sae+1n} 0 {9.56e-06+t_rd} 0
++ {9.56e-06+t_rd+1n} {vdd} {1.091e-05+t_sae} {vdd} {1.091e-05+t_sae+1n} 0 {1.091e-05+t_rd} 0
++ {1.091e-05+t_rd+1n} {vdd} {1.116e-05+t_sae} {vdd} {1.116e-05+t_sae+1n} 0 {1.116e-05+t_rd} 0
++ {1.116e-05+t_rd+1n} {vdd} {1.251e-05+t_sae} {vdd} {1.251e-05+t_sae+1n} 0 {1.251e-05+t_rd} 0
++ {1.251e-05+t_rd+1n} {vdd} {1.276e-05+t_sae} {vdd} {1.276e-05+t_sae+1n} 0 {1.276e-05+t_rd} 0
++ {1.276e-05+t_rd+1n} {vdd} {1.301e-05+t_sae} {vdd} {1.301e-05+t_sae+1n} 0 {1.301e-05+t_rd} 0
++ {1.301e-05+t_rd+1n} {vdd} {1.326e-05+t_sae} {vdd} {1.326e-05+t_sae+1n} 0 {1.326e-05+t_rd} 0
++ {1.326e-05+t_rd+1n} {vdd} {1.351e-05+t_sae} {vdd} {1.351e-05+t_sae+1n} 0 {1.351e-05+t_rd} 0
++ {1.351e-05+t_rd+1n} {vdd} {1.416e-05+t_sae} {vdd} {1.416e-05+t_sae+1n} 0 {1.416e-05+t_rd} 0
++ {1.416e-05+t_rd+1n} {vdd})
 Vmrg mrg_drv 0 PWL(
-+ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.252e-05 {vdd}
-+ 1.2521e-05 0 1.274e-05 0 1.2741e-05 {vdd} 1.358e-05 {vdd}
-+ 1.3581e-05 0)
++ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.291e-05 {vdd}
++ 1.2911e-05 0 1.316e-05 0 1.3161e-05 {vdd} 1.415e-05 {vdd}
++ 1.4151e-05 0)
 Vpgm pgm_drv 0 PWL(
 + 0 0 6e-07 0 6.01e-07 {vdd} 9e-07 {vdd}
-+ 9.01e-07 0 2.14e-06 0 2.141e-06 {vdd} 2.44e-06 {vdd}
-+ 2.441e-06 0 3.68e-06 0 3.681e-06 {vdd} 3.98e-06 {vdd}
-+ 3.981e-06 0 5.22e-06 0 5.221e-06 {vdd} 5.52e-06 {vdd}
-+ 5.521e-06 0 6.76e-06 0 6.761e-06 {vdd} 7.06e-06 {vdd}
-+ 7.061e-06 0 8.3e-06 0 8.301e-06 {vdd} 8.6e-06 {vdd}
-+ 8.601e-06 0 9.84e-06 0 9.841e-06 {vdd} 1.014e-05 {vdd}
-+ 1.0141e-05 0 1.138e-05 0 1.1381e-05 {vdd} 1.168e-05 {vdd}
-+ 1.1681e-05 0 1.369e-05 0 1.3691e-05 {vdd} {1.368e-05+t_rd-10n} {vdd}
-+ {1.368e-05+t_rd-9n} 0)
++ 9.01e-07 0 2.2e-06 0 2.201e-06 {vdd} 2.5e-06 {vdd}
++ 2.501e-06 0 3.8e-06 0 3.801e-06 {vdd} 4.1e-06 {vdd}
++ 4.101e-06 0 5.4e-06 0 5.401e-06 {vdd} 5.7e-06 {vdd}
++ 5.701e-06 0 7e-06 0 7.001e-06 {vdd} 7.3e-06 {vdd}
++ 7.301e-06 0 8.6e-06 0 8.601e-06 {vdd} 8.9e-06 {vdd}
++ 8.901e-06 0 1.02e-05 0 1.0201e-05 {vdd} 1.05e-05 {vdd}
++ 1.0501e-05 0 1.18e-05 0 1.1801e-05 {vdd} 1.21e-05 {vdd}
++ 1.2101e-05 0 1.417e-05 0 1.4171e-05 {vdd} {1.416e-05+t_rd-10n} {vdd}
++ {1.416e-05+t_rd-9n} 0)
 Vdin din_drv 0 PWL(
-+ 0 0 2e-07 0 2.01e-07 {vdd} 1.52e-06 {vdd}
-+ 1.521e-06 0 2.84e-06 0 2.841e-06 {vdd} 3.06e-06 {vdd}
-+ 3.061e-06 0 3.28e-06 0 3.281e-06 {vdd} 4.6e-06 {vdd}
-+ 4.601e-06 0 5.92e-06 0 5.921e-06 {vdd} 6.14e-06 {vdd}
-+ 6.141e-06 0 7.46e-06 0 7.461e-06 {vdd} 7.68e-06 {vdd}
-+ 7.681e-06 0 7.9e-06 0 7.901e-06 {vdd} 9.22e-06 {vdd}
-+ 9.221e-06 0 1.054e-05 0 1.0541e-05 {vdd} 1.076e-05 {vdd}
-+ 1.0761e-05 0 1.098e-05 0 1.0981e-05 {vdd} 1.23e-05 {vdd}
-+ 1.2301e-05 0 1.274e-05 0 1.2741e-05 {vdd} 1.296e-05 {vdd}
-+ 1.2961e-05 0)
++ 0 0 2e-07 0 2.01e-07 {vdd} 1.46e-06 {vdd}
++ 1.461e-06 0 2.9e-06 0 2.901e-06 {vdd} 3.06e-06 {vdd}
++ 3.061e-06 0 3.4e-06 0 3.401e-06 {vdd} 4.66e-06 {vdd}
++ 4.661e-06 0 6.1e-06 0 6.101e-06 {vdd} 6.26e-06 {vdd}
++ 6.261e-06 0 7.7e-06 0 7.701e-06 {vdd} 7.86e-06 {vdd}
++ 7.861e-06 0 8.2e-06 0 8.201e-06 {vdd} 9.46e-06 {vdd}
++ 9.461e-06 0 1.09e-05 0 1.0901e-05 {vdd} 1.106e-05 {vdd}
++ 1.1061e-05 0 1.14e-05 0 1.1401e-05 {vdd} 1.266e-05 {vdd}
++ 1.2661e-05 0 1.316e-05 0 1.3161e-05 {vdd} 1.341e-05 {vdd}
++ 1.3411e-05 0)
 Va0 a0_drv 0 PWL(
-+ 0 0 1.74e-06 0 1.741e-06 {vdd} 3.28e-06 {vdd}
-+ 3.281e-06 0 4.82e-06 0 4.821e-06 {vdd} 6.36e-06 {vdd}
-+ 6.361e-06 0 7.9e-06 0 7.901e-06 {vdd} 9.44e-06 {vdd}
-+ 9.441e-06 0 1.098e-05 0 1.0981e-05 {vdd} 1.318e-05 {vdd}
-+ 1.3181e-05 0)
++ 0 0 1.8e-06 0 1.801e-06 {vdd} 3.4e-06 {vdd}
++ 3.401e-06 0 5e-06 0 5.001e-06 {vdd} 6.6e-06 {vdd}
++ 6.601e-06 0 8.2e-06 0 8.201e-06 {vdd} 9.8e-06 {vdd}
++ 9.801e-06 0 1.14e-05 0 1.1401e-05 {vdd} 1.375e-05 {vdd}
++ 1.3751e-05 0)
 Va1 a1_drv 0 PWL(
-+ 0 0 3.28e-06 0 3.281e-06 {vdd} 6.36e-06 {vdd}
-+ 6.361e-06 0 9.44e-06 0 9.441e-06 {vdd} 1.318e-05 {vdd}
-+ 1.3181e-05 0)
++ 0 0 3.4e-06 0 3.401e-06 {vdd} 6.6e-06 {vdd}
++ 6.601e-06 0 9.8e-06 0 9.801e-06 {vdd} 1.375e-05 {vdd}
++ 1.3751e-05 0)
 Va2 a2_drv 0 PWL(
-+ 0 0 6.36e-06 0 6.361e-06 {vdd} 1.318e-05 {vdd}
-+ 1.3181e-05 0)
++ 0 0 6.6e-06 0 6.601e-06 {vdd} 1.375e-05 {vdd}
++ 1.3751e-05 0)
 
 * output latches start at 0
 .ic v(xdut.xcp0.xsaa_q)=0 v(xdut.xcp0.xsaa_qb)={vdd} v(xdut.xcp0.xsab_q)=0 v(xdut.xcp0.xsab_qb)={vdd} v(xdut.xcp1.xsaa_q)=0 v(xdut.xcp1.xsaa_qb)={vdd} v(xdut.xcp1.xsab_q)=0 v(xdut.xcp1.xsab_qb)={vdd} v(xdut.xcp2.xsaa_q)=0 v(xdut.xcp2.xsaa_qb)={vdd} v(xdut.xcp2.xsab_q)=0 v(xdut.xcp2.xsab_qb)={vdd} v(xdut.xcp3.xsaa_q)=0 v(xdut.xcp3.xsaa_qb)={vdd} v(xdut.xcp3.xsab_q)=0 v(xdut.xcp3.xsab_qb)={vdd}
 
 .control
 set num_threads=1
-tran 1n 1.4e-05 0 10n
+tran 1n 1.46e-05 0 10n
 let half = v(vdd)[0]/2
 compose expected values 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1
 let reads = 20

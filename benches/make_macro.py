@@ -21,9 +21,9 @@ BLOW_TIME = 100e-9
 RAMP = 200e-9
 SETTLE = 100e-9
 TIMING = deck.timing()
-# reads follow each other at the datasheet's shortest spacing, so every change of MRG
-# and DIN comes exactly t_mode_hold after an RD fall and t_mode_setup before an RD rise
-READ_SPACING = TIMING["t_mode_setup"] + TIMING["t_rd"] + TIMING["t_mode_hold"]
+# Reads follow each other with RD low for exactly t_rd_low, and MRG and DIN change
+# exactly t_mode_hold after the RD fall before.
+READ_SPACING = TIMING["t_rd"] + TIMING["t_rd_low"]
 
 
 class Wave:
@@ -49,16 +49,20 @@ def main():
     expected = []
     time = 0.2 * US
 
+    previous_fall = None
+
     def read(margin, data_in, want):
-        nonlocal time
-        mrg.set(time, "{vdd}" if margin else "0")
-        din.set(time, "{vdd}" if data_in else "0")
+        nonlocal time, previous_fall
+        change = time if previous_fall is None else previous_fall + TIMING["t_mode_hold"]
+        mrg.set(change, "{vdd}" if margin else "0")
+        din.set(change, "{vdd}" if data_in else "0")
         start = time + TIMING["t_mode_setup"]
         rd.points += [(start, "0"), (start + 1e-9, "{vdd}"),
                       (f"{{{start:.4g}+t_rd}}", "{vdd}"), (f"{{{start:.4g}+t_rd+1n}}", "0")]
         saenb.points += [(f"{{{start:.4g}+t_sae}}", "{vdd}"), (f"{{{start:.4g}+t_sae+1n}}", "0"),
                          (f"{{{start:.4g}+t_rd}}", "0"), (f"{{{start:.4g}+t_rd+1n}}", "{vdd}")]
         expected.append(want)
+        previous_fall = start + TIMING["t_rd"]
         time += READ_SPACING
 
     def bits(value):
@@ -76,6 +80,7 @@ def main():
         fall = pulse + PROGRAM_PULSE + SETTLE
         fsource.points += [(fall, "{vfsource}"), (fall + RAMP, "0")]
         time = fall + RAMP + SETTLE
+        previous_fall = None
         for data_in in (1, 0):
             read(True, data_in, [data[b] if b <= bit else 1 - data_in for b in range(8)])
 
@@ -89,7 +94,8 @@ def main():
         address[line].set(time, "0")
     fsource.points += [(time + SETTLE, "0"), (time + SETTLE + RAMP, "{vfsource}")]
     time += SETTLE + RAMP + SETTLE
-    blocked = time + SETTLE
+    previous_fall = None
+    blocked = time + TIMING["t_mode_setup"]
     pgm.points += [(blocked + 10e-9, "0"), (blocked + 11e-9, "{vdd}"),
                    (f"{{{blocked:.4g}+t_rd-10n}}", "{vdd}"), (f"{{{blocked:.4g}+t_rd-9n}}", "0")]
     read(False, 0, data)
@@ -110,7 +116,7 @@ def main():
         "* Written by benches/make_macro.py; change that script, not this deck.",
         "",
         ".include hesfuse_harness.inc",
-        ".option klu",
+        ".option klu bypass=1",
         "",
         f".param fuse_t_blow = {BLOW_TIME:.3g}",
         "",

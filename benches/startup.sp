@@ -3,7 +3,7 @@ hesfuse startup bench: supplies ramp in both orders with every input low
 * starts in its PD-high state, so only the VDD-absent clamp keeps PD low.
 
 .include hesfuse_harness.inc
-.option klu
+.option klu bypass=1
 
 .param fuse_blow = 0
 .param t_first = 0.5u t_second = 2.5u

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first release was built, with its cause and the
-fix now in the design. Every figure is from a schematic simulation in ngspice 45, made
+Each entry is a failure met while the first two releases were built, with its cause and
+the fix now in the design. Every figure is from a schematic simulation in ngspice 45, made
 with ``signoff sim`` on the bench and at the corner that the entry names, or on a copy of
 that bench's deck cut down to the part in question.
 
@@ -38,6 +38,32 @@ and was removed.
 20 ns of start-up, so it is 4 um. A single 8.4 um mirror output fell in another model bin
 and gave 25% less current at sf, so the output is ten separate units. A 6 um bypass switch
 had 177 ohm at fs, 105 C, so it is 10 um.
+
+**Bit lines pulled while VBP dipped (read path on the schematic, every corner, second release).** The
+loads were first enabled together with PRE's release at bias ready, to save read energy. Their
+mirror drains then fell from VDD and pulled VBP down by 50 to 70 mV just as PRE let go: the VBP
+error at PRE release was 4.8% at ff, and the intact-fuse current at that moment rose from 11.6
+to 14.4 uA at ff. ``hesfuse_bias`` now gives a second flag, LRDY, at the end of the boost; the
+loads turn on there and the ready ramp's 15 ns let VBP recover before PRE lets go.
+
+**Read end cut a slow decision short (trip bench, ss and sf, second release).** With DOUT taken 12 ns
+after SAENb fell, an amplifier with about 1 mV across its inputs at ss had not yet decided
+(DOUT moved at 29 ns), so the read counted as the latch's start value. Searches that wanted
+that value came out low and the others high, by some 130 ohm. The trip bench now takes DOUT as
+RD falls, 45 ns after SAENb, which is when the macro's own read ends.
+
+**Back-to-back reads at ss (macro bench, ss, -40 C, second release).** With RD low for only 50 ns
+between reads, the third of three back-to-back reads returned 0xFF instead of 0xA5 in a margin
+read with DIN = 0. The cause was not isolated; with RD low for 100 ns every read is right at
+every corner, so the datasheet asks for 100 ns (t_rd_low) and the macro bench runs its reads
+at exactly that spacing.
+
+**Systematic offset of the first drawing (trip bench on the extracted core, ss, second release).** The
+first layout of ``hesfuse_colpair`` passed DRC and LVS, but with no mismatch at all every bit
+favoured reading 1: a normal trip of 1.0 to 1.5 kohm against 0.25 kohm on the schematic, and
+margin trips of 9.5 kohm for DIN 1 against 11.3 to 12.2 kohm for DIN 0. The two halves of each
+amplifier were not electrical mirror images (x 11.9 fF against xb 11.2 fF, SL 11.4 fF against
+SLB 10.9 fF).
 
 Program path
 ------------
@@ -75,3 +101,25 @@ that 8 uA as unselected current. Each window now opens 10 ns before its own PGM 
 
 **Macro bench counted a low DOUT as a failed measurement (macro bench, tt).** A DOUT at -30 uV was taken for
 the failed-measure marker. The marker is now -1000 V.
+
+**Trip bench CPU on this machine (trip bench, tt, second release).** The same bench that took 67 s a run
+in the first release took 194 CPU-s here. A run parsed the netlist five times, at 17 s each
+for some 800 kit devices, and each read took about 3.3 s. The amplifier's timing chains (30
+devices in each of eight amplifiers) moved into ``hesfuse_ctrl`` as one copy and the program
+select into its own cell, which the read path leaves out, so the read path has 490 devices.
+MRG and DIN are bench sources altered between reads, every latch starts at DOUT = 0, and a
+balanced first read picks the one polarity of each bit's normal search that can trip above the
+twin, so a run parses once and makes 17 reads. KLU and device bypass take a quarter off each
+read with the same decisions. Every operating point now starts with gmin stepping
+(``noopiter``): on the first release's bench that took a run at sf from 489 to 205 CPU-s and
+left tt at 198 (``signoff sim``, one nominal run each, 2026-12-23). ``method=gear`` was slower.
+
+**An initial condition on a missing node is ignored (access bench on the extracted core).** The
+extraction names the latch node ``xsaa_q`` where the schematic has ``xsaA.q``. ngspice took the
+old ``.ic`` without a word, so the latches started wherever the operating point left them. The
+benches now use the extracted names, and the access and trip benches check that every latch
+started where they put it.
+
+**Estimated wire loads in a drawn cell (LVS of hesfuse_colpair).** LVS refused the estimated
+capacitors in ``hesfuse_load`` and ``hesfuse_sa`` as ideal elements. They were removed, since the
+extraction now brings the wiring capacitance of the drawn core (449 fF).
