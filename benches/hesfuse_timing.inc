@@ -1,8 +1,9 @@
 * hesfuse datasheet read timing, read by every bench
-* t_sae: 1.2 times the shortest working t_SAE at the worst corner (84.7 ns, fs at
-* -40 C, access bench on the schematic)
-.param t_sae = 105n
-.param t_rd = 150n
+* t_sae: at least 1.2 times the shortest working t_SAE at the worst corner (70.9 ns, ss
+* and fs at 105 C, access bench with the extracted core). RD stays high 45 ns past it, the
+* time an amplifier at ss takes to decide on a millivolt.
+.param t_sae = 90n
+.param t_rd = 135n
 * RD low between reads, for the bias, its ramps and the amplifiers to reset
 .param t_rd_low = 100n
 * MRG and DIN: steady from t_mode_setup before RD rises until t_mode_hold after RD

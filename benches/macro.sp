@@ -9,104 +9,104 @@ hesfuse macro bench: program a pattern bit by bit and read it back
 Vvdd VDD 0 {vdd}
 Vfs fsource_drv 0 PWL(
 + 0 0 3e-07 0 5e-07 {vfsource} 1e-06 {vfsource}
-+ 1.2e-06 0 1.9e-06 0 2.1e-06 {vfsource} 2.6e-06 {vfsource}
-+ 2.8e-06 0 3.5e-06 0 3.7e-06 {vfsource} 4.2e-06 {vfsource}
-+ 4.4e-06 0 5.1e-06 0 5.3e-06 {vfsource} 5.8e-06 {vfsource}
-+ 6e-06 0 6.7e-06 0 6.9e-06 {vfsource} 7.4e-06 {vfsource}
-+ 7.6e-06 0 8.3e-06 0 8.5e-06 {vfsource} 9e-06 {vfsource}
-+ 9.2e-06 0 9.9e-06 0 1.01e-05 {vfsource} 1.06e-05 {vfsource}
-+ 1.08e-05 0 1.15e-05 0 1.17e-05 {vfsource} 1.22e-05 {vfsource}
-+ 1.24e-05 0 1.385e-05 0 1.405e-05 {vfsource})
++ 1.2e-06 0 1.87e-06 0 2.07e-06 {vfsource} 2.57e-06 {vfsource}
++ 2.77e-06 0 3.44e-06 0 3.64e-06 {vfsource} 4.14e-06 {vfsource}
++ 4.34e-06 0 5.01e-06 0 5.21e-06 {vfsource} 5.71e-06 {vfsource}
++ 5.91e-06 0 6.58e-06 0 6.78e-06 {vfsource} 7.28e-06 {vfsource}
++ 7.48e-06 0 8.15e-06 0 8.35e-06 {vfsource} 8.85e-06 {vfsource}
++ 9.05e-06 0 9.72e-06 0 9.92e-06 {vfsource} 1.042e-05 {vfsource}
++ 1.062e-05 0 1.129e-05 0 1.149e-05 {vfsource} 1.199e-05 {vfsource}
++ 1.219e-05 0 1.3565e-05 0 1.3765e-05 {vfsource})
 Vrd rd_drv 0 PWL(
 + 0 0 1.31e-06 0 1.311e-06 {vdd} {1.31e-06+t_rd} {vdd}
-+ {1.31e-06+t_rd+1n} 0 1.56e-06 0 1.561e-06 {vdd} {1.56e-06+t_rd} {vdd}
-+ {1.56e-06+t_rd+1n} 0 2.91e-06 0 2.911e-06 {vdd} {2.91e-06+t_rd} {vdd}
-+ {2.91e-06+t_rd+1n} 0 3.16e-06 0 3.161e-06 {vdd} {3.16e-06+t_rd} {vdd}
-+ {3.16e-06+t_rd+1n} 0 4.51e-06 0 4.511e-06 {vdd} {4.51e-06+t_rd} {vdd}
-+ {4.51e-06+t_rd+1n} 0 4.76e-06 0 4.761e-06 {vdd} {4.76e-06+t_rd} {vdd}
-+ {4.76e-06+t_rd+1n} 0 6.11e-06 0 6.111e-06 {vdd} {6.11e-06+t_rd} {vdd}
-+ {6.11e-06+t_rd+1n} 0 6.36e-06 0 6.361e-06 {vdd} {6.36e-06+t_rd} {vdd}
-+ {6.36e-06+t_rd+1n} 0 7.71e-06 0 7.711e-06 {vdd} {7.71e-06+t_rd} {vdd}
-+ {7.71e-06+t_rd+1n} 0 7.96e-06 0 7.961e-06 {vdd} {7.96e-06+t_rd} {vdd}
-+ {7.96e-06+t_rd+1n} 0 9.31e-06 0 9.311e-06 {vdd} {9.31e-06+t_rd} {vdd}
-+ {9.31e-06+t_rd+1n} 0 9.56e-06 0 9.561e-06 {vdd} {9.56e-06+t_rd} {vdd}
-+ {9.56e-06+t_rd+1n} 0 1.091e-05 0 1.0911e-05 {vdd} {1.091e-05+t_rd} {vdd}
-+ {1.091e-05+t_rd+1n} 0 1.116e-05 0 1.1161e-05 {vdd} {1.116e-05+t_rd} {vdd}
-+ {1.116e-05+t_rd+1n} 0 1.251e-05 0 1.2511e-05 {vdd} {1.251e-05+t_rd} {vdd}
-+ {1.251e-05+t_rd+1n} 0 1.276e-05 0 1.2761e-05 {vdd} {1.276e-05+t_rd} {vdd}
-+ {1.276e-05+t_rd+1n} 0 1.301e-05 0 1.3011e-05 {vdd} {1.301e-05+t_rd} {vdd}
-+ {1.301e-05+t_rd+1n} 0 1.326e-05 0 1.3261e-05 {vdd} {1.326e-05+t_rd} {vdd}
-+ {1.326e-05+t_rd+1n} 0 1.351e-05 0 1.3511e-05 {vdd} {1.351e-05+t_rd} {vdd}
-+ {1.351e-05+t_rd+1n} 0 1.416e-05 0 1.4161e-05 {vdd} {1.416e-05+t_rd} {vdd}
-+ {1.416e-05+t_rd+1n} 0)
++ {1.31e-06+t_rd+1n} 0 1.545e-06 0 1.546e-06 {vdd} {1.545e-06+t_rd} {vdd}
++ {1.545e-06+t_rd+1n} 0 2.88e-06 0 2.881e-06 {vdd} {2.88e-06+t_rd} {vdd}
++ {2.88e-06+t_rd+1n} 0 3.115e-06 0 3.116e-06 {vdd} {3.115e-06+t_rd} {vdd}
++ {3.115e-06+t_rd+1n} 0 4.45e-06 0 4.451e-06 {vdd} {4.45e-06+t_rd} {vdd}
++ {4.45e-06+t_rd+1n} 0 4.685e-06 0 4.686e-06 {vdd} {4.685e-06+t_rd} {vdd}
++ {4.685e-06+t_rd+1n} 0 6.02e-06 0 6.021e-06 {vdd} {6.02e-06+t_rd} {vdd}
++ {6.02e-06+t_rd+1n} 0 6.255e-06 0 6.256e-06 {vdd} {6.255e-06+t_rd} {vdd}
++ {6.255e-06+t_rd+1n} 0 7.59e-06 0 7.591e-06 {vdd} {7.59e-06+t_rd} {vdd}
++ {7.59e-06+t_rd+1n} 0 7.825e-06 0 7.826e-06 {vdd} {7.825e-06+t_rd} {vdd}
++ {7.825e-06+t_rd+1n} 0 9.16e-06 0 9.161e-06 {vdd} {9.16e-06+t_rd} {vdd}
++ {9.16e-06+t_rd+1n} 0 9.395e-06 0 9.396e-06 {vdd} {9.395e-06+t_rd} {vdd}
++ {9.395e-06+t_rd+1n} 0 1.073e-05 0 1.0731e-05 {vdd} {1.073e-05+t_rd} {vdd}
++ {1.073e-05+t_rd+1n} 0 1.0965e-05 0 1.0966e-05 {vdd} {1.097e-05+t_rd} {vdd}
++ {1.097e-05+t_rd+1n} 0 1.23e-05 0 1.2301e-05 {vdd} {1.23e-05+t_rd} {vdd}
++ {1.23e-05+t_rd+1n} 0 1.2535e-05 0 1.2536e-05 {vdd} {1.254e-05+t_rd} {vdd}
++ {1.254e-05+t_rd+1n} 0 1.277e-05 0 1.2771e-05 {vdd} {1.277e-05+t_rd} {vdd}
++ {1.277e-05+t_rd+1n} 0 1.3005e-05 0 1.3006e-05 {vdd} {1.301e-05+t_rd} {vdd}
++ {1.301e-05+t_rd+1n} 0 1.324e-05 0 1.3241e-05 {vdd} {1.324e-05+t_rd} {vdd}
++ {1.324e-05+t_rd+1n} 0 1.3875e-05 0 1.3876e-05 {vdd} {1.388e-05+t_rd} {vdd}
++ {1.388e-05+t_rd+1n} 0)
 Vse saenb_drv 0 PWL(
 + 0 {vdd} {1.31e-06+t_sae} {vdd} {1.31e-06+t_sae+1n} 0 {1.31e-06+t_rd} 0
-+ {1.31e-06+t_rd+1n} {vdd} {1.56e-06+t_sae} {vdd} {1.56e-06+t_sae+1n} 0 {1.56e-06+t_rd} 0
-+ {1.56e-06+t_rd+1n} {vdd} {2.91e-06+t_sae} {vdd} {2.91e-06+t_sae+1n} 0 {2.91e-06+t_rd} 0
-+ {2.91e-06+t_rd+1n} {vdd} {3.16e-06+t_sae} {vdd} {3.16e-06+t_sae+1n} 0 {3.16e-06+t_rd} 0
-+ {3.16e-06+t_rd+1n} {vdd} {4.51e-06+t_sae} {vdd} {4.51e-06+t_sae+1n} 0 {4.51e-06+t_rd} 0
-+ {4.51e-06+t_rd+1n} {vdd} {4.76e-06+t_sae} {vdd} {4.76e-06+t_sae+1n} 0 {4.76e-06+t_rd} 0
-+ {4.76e-06+t_rd+1n} {vdd} {6.11e-06+t_sae} {vdd} {6.11e-06+t_sae+1n} 0 {6.11e-06+t_rd} 0
-+ {6.11e-06+t_rd+1n} {vdd} {6.36e-06+t_sae} {vdd} {6.36e-06+t_sae+1n} 0 {6.36e-06+t_rd} 0
-+ {6.36e-06+t_rd+1n} {vdd} {7.71e-06+t_sae} {vdd} {7.71e-06+t_sae+1n} 0 {7.71e-06+t_rd} 0
-+ {7.71e-06+t_rd+1n} {vdd} {7.96e-06+t_sae} {vdd} {7.96e-06+t_sae+1n} 0 {7.96e-06+t_rd} 0
-+ {7.96e-06+t_rd+1n} {vdd} {9.31e-06+t_sae} {vdd} {9.31e-06+t_sae+1n} 0 {9.31e-06+t_rd} 0
-+ {9.31e-06+t_rd+1n} {vdd} {9.56e-06+t_sae} {vdd} {9.56e-06+t_sae+1n} 0 {9.56e-06+t_rd} 0
-+ {9.56e-06+t_rd+1n} {vdd} {1.091e-05+t_sae} {vdd} {1.091e-05+t_sae+1n} 0 {1.091e-05+t_rd} 0
-+ {1.091e-05+t_rd+1n} {vdd} {1.116e-05+t_sae} {vdd} {1.116e-05+t_sae+1n} 0 {1.116e-05+t_rd} 0
-+ {1.116e-05+t_rd+1n} {vdd} {1.251e-05+t_sae} {vdd} {1.251e-05+t_sae+1n} 0 {1.251e-05+t_rd} 0
-+ {1.251e-05+t_rd+1n} {vdd} {1.276e-05+t_sae} {vdd} {1.276e-05+t_sae+1n} 0 {1.276e-05+t_rd} 0
-+ {1.276e-05+t_rd+1n} {vdd} {1.301e-05+t_sae} {vdd} {1.301e-05+t_sae+1n} 0 {1.301e-05+t_rd} 0
-+ {1.301e-05+t_rd+1n} {vdd} {1.326e-05+t_sae} {vdd} {1.326e-05+t_sae+1n} 0 {1.326e-05+t_rd} 0
-+ {1.326e-05+t_rd+1n} {vdd} {1.351e-05+t_sae} {vdd} {1.351e-05+t_sae+1n} 0 {1.351e-05+t_rd} 0
-+ {1.351e-05+t_rd+1n} {vdd} {1.416e-05+t_sae} {vdd} {1.416e-05+t_sae+1n} 0 {1.416e-05+t_rd} 0
-+ {1.416e-05+t_rd+1n} {vdd})
++ {1.31e-06+t_rd+1n} {vdd} {1.545e-06+t_sae} {vdd} {1.545e-06+t_sae+1n} 0 {1.545e-06+t_rd} 0
++ {1.545e-06+t_rd+1n} {vdd} {2.88e-06+t_sae} {vdd} {2.88e-06+t_sae+1n} 0 {2.88e-06+t_rd} 0
++ {2.88e-06+t_rd+1n} {vdd} {3.115e-06+t_sae} {vdd} {3.115e-06+t_sae+1n} 0 {3.115e-06+t_rd} 0
++ {3.115e-06+t_rd+1n} {vdd} {4.45e-06+t_sae} {vdd} {4.45e-06+t_sae+1n} 0 {4.45e-06+t_rd} 0
++ {4.45e-06+t_rd+1n} {vdd} {4.685e-06+t_sae} {vdd} {4.685e-06+t_sae+1n} 0 {4.685e-06+t_rd} 0
++ {4.685e-06+t_rd+1n} {vdd} {6.02e-06+t_sae} {vdd} {6.02e-06+t_sae+1n} 0 {6.02e-06+t_rd} 0
++ {6.02e-06+t_rd+1n} {vdd} {6.255e-06+t_sae} {vdd} {6.255e-06+t_sae+1n} 0 {6.255e-06+t_rd} 0
++ {6.255e-06+t_rd+1n} {vdd} {7.59e-06+t_sae} {vdd} {7.59e-06+t_sae+1n} 0 {7.59e-06+t_rd} 0
++ {7.59e-06+t_rd+1n} {vdd} {7.825e-06+t_sae} {vdd} {7.825e-06+t_sae+1n} 0 {7.825e-06+t_rd} 0
++ {7.825e-06+t_rd+1n} {vdd} {9.16e-06+t_sae} {vdd} {9.16e-06+t_sae+1n} 0 {9.16e-06+t_rd} 0
++ {9.16e-06+t_rd+1n} {vdd} {9.395e-06+t_sae} {vdd} {9.395e-06+t_sae+1n} 0 {9.395e-06+t_rd} 0
++ {9.395e-06+t_rd+1n} {vdd} {1.073e-05+t_sae} {vdd} {1.073e-05+t_sae+1n} 0 {1.073e-05+t_rd} 0
++ {1.073e-05+t_rd+1n} {vdd} {1.097e-05+t_sae} {vdd} {1.097e-05+t_sae+1n} 0 {1.097e-05+t_rd} 0
++ {1.097e-05+t_rd+1n} {vdd} {1.23e-05+t_sae} {vdd} {1.23e-05+t_sae+1n} 0 {1.23e-05+t_rd} 0
++ {1.23e-05+t_rd+1n} {vdd} {1.254e-05+t_sae} {vdd} {1.254e-05+t_sae+1n} 0 {1.254e-05+t_rd} 0
++ {1.254e-05+t_rd+1n} {vdd} {1.277e-05+t_sae} {vdd} {1.277e-05+t_sae+1n} 0 {1.277e-05+t_rd} 0
++ {1.277e-05+t_rd+1n} {vdd} {1.301e-05+t_sae} {vdd} {1.301e-05+t_sae+1n} 0 {1.301e-05+t_rd} 0
++ {1.301e-05+t_rd+1n} {vdd} {1.324e-05+t_sae} {vdd} {1.324e-05+t_sae+1n} 0 {1.324e-05+t_rd} 0
++ {1.324e-05+t_rd+1n} {vdd} {1.388e-05+t_sae} {vdd} {1.388e-05+t_sae+1n} 0 {1.388e-05+t_rd} 0
++ {1.388e-05+t_rd+1n} {vdd})
 Vmrg mrg_drv 0 PWL(
-+ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.291e-05 {vdd}
-+ 1.2911e-05 0 1.316e-05 0 1.3161e-05 {vdd} 1.415e-05 {vdd}
-+ 1.4151e-05 0)
++ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.267e-05 {vdd}
++ 1.2671e-05 0 1.2905e-05 0 1.2906e-05 {vdd} 1.3865e-05 {vdd}
++ 1.3866e-05 0)
 Vpgm pgm_drv 0 PWL(
 + 0 0 6e-07 0 6.01e-07 {vdd} 9e-07 {vdd}
-+ 9.01e-07 0 2.2e-06 0 2.201e-06 {vdd} 2.5e-06 {vdd}
-+ 2.501e-06 0 3.8e-06 0 3.801e-06 {vdd} 4.1e-06 {vdd}
-+ 4.101e-06 0 5.4e-06 0 5.401e-06 {vdd} 5.7e-06 {vdd}
-+ 5.701e-06 0 7e-06 0 7.001e-06 {vdd} 7.3e-06 {vdd}
-+ 7.301e-06 0 8.6e-06 0 8.601e-06 {vdd} 8.9e-06 {vdd}
-+ 8.901e-06 0 1.02e-05 0 1.0201e-05 {vdd} 1.05e-05 {vdd}
-+ 1.0501e-05 0 1.18e-05 0 1.1801e-05 {vdd} 1.21e-05 {vdd}
-+ 1.2101e-05 0 1.417e-05 0 1.4171e-05 {vdd} {1.416e-05+t_rd-10n} {vdd}
-+ {1.416e-05+t_rd-9n} 0)
++ 9.01e-07 0 2.17e-06 0 2.171e-06 {vdd} 2.47e-06 {vdd}
++ 2.471e-06 0 3.74e-06 0 3.741e-06 {vdd} 4.04e-06 {vdd}
++ 4.041e-06 0 5.31e-06 0 5.311e-06 {vdd} 5.61e-06 {vdd}
++ 5.611e-06 0 6.88e-06 0 6.881e-06 {vdd} 7.18e-06 {vdd}
++ 7.181e-06 0 8.45e-06 0 8.451e-06 {vdd} 8.75e-06 {vdd}
++ 8.751e-06 0 1.002e-05 0 1.0021e-05 {vdd} 1.032e-05 {vdd}
++ 1.0321e-05 0 1.159e-05 0 1.1591e-05 {vdd} 1.189e-05 {vdd}
++ 1.1891e-05 0 1.3885e-05 0 1.3886e-05 {vdd} {1.388e-05+t_rd-10n} {vdd}
++ {1.388e-05+t_rd-9n} 0)
 Vdin din_drv 0 PWL(
-+ 0 0 2e-07 0 2.01e-07 {vdd} 1.46e-06 {vdd}
-+ 1.461e-06 0 2.9e-06 0 2.901e-06 {vdd} 3.06e-06 {vdd}
-+ 3.061e-06 0 3.4e-06 0 3.401e-06 {vdd} 4.66e-06 {vdd}
-+ 4.661e-06 0 6.1e-06 0 6.101e-06 {vdd} 6.26e-06 {vdd}
-+ 6.261e-06 0 7.7e-06 0 7.701e-06 {vdd} 7.86e-06 {vdd}
-+ 7.861e-06 0 8.2e-06 0 8.201e-06 {vdd} 9.46e-06 {vdd}
-+ 9.461e-06 0 1.09e-05 0 1.0901e-05 {vdd} 1.106e-05 {vdd}
-+ 1.1061e-05 0 1.14e-05 0 1.1401e-05 {vdd} 1.266e-05 {vdd}
-+ 1.2661e-05 0 1.316e-05 0 1.3161e-05 {vdd} 1.341e-05 {vdd}
-+ 1.3411e-05 0)
++ 0 0 2e-07 0 2.01e-07 {vdd} 1.445e-06 {vdd}
++ 1.446e-06 0 2.87e-06 0 2.871e-06 {vdd} 3.015e-06 {vdd}
++ 3.016e-06 0 3.34e-06 0 3.341e-06 {vdd} 4.585e-06 {vdd}
++ 4.586e-06 0 6.01e-06 0 6.011e-06 {vdd} 6.155e-06 {vdd}
++ 6.156e-06 0 7.58e-06 0 7.581e-06 {vdd} 7.725e-06 {vdd}
++ 7.726e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.295e-06 {vdd}
++ 9.296e-06 0 1.072e-05 0 1.0721e-05 {vdd} 1.0865e-05 {vdd}
++ 1.0866e-05 0 1.119e-05 0 1.1191e-05 {vdd} 1.2435e-05 {vdd}
++ 1.2436e-05 0 1.2905e-05 0 1.2906e-05 {vdd} 1.314e-05 {vdd}
++ 1.3141e-05 0)
 Va0 a0_drv 0 PWL(
-+ 0 0 1.8e-06 0 1.801e-06 {vdd} 3.4e-06 {vdd}
-+ 3.401e-06 0 5e-06 0 5.001e-06 {vdd} 6.6e-06 {vdd}
-+ 6.601e-06 0 8.2e-06 0 8.201e-06 {vdd} 9.8e-06 {vdd}
-+ 9.801e-06 0 1.14e-05 0 1.1401e-05 {vdd} 1.375e-05 {vdd}
-+ 1.3751e-05 0)
++ 0 0 1.77e-06 0 1.771e-06 {vdd} 3.34e-06 {vdd}
++ 3.341e-06 0 4.91e-06 0 4.911e-06 {vdd} 6.48e-06 {vdd}
++ 6.481e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.62e-06 {vdd}
++ 9.621e-06 0 1.119e-05 0 1.1191e-05 {vdd} 1.3465e-05 {vdd}
++ 1.3466e-05 0)
 Va1 a1_drv 0 PWL(
-+ 0 0 3.4e-06 0 3.401e-06 {vdd} 6.6e-06 {vdd}
-+ 6.601e-06 0 9.8e-06 0 9.801e-06 {vdd} 1.375e-05 {vdd}
-+ 1.3751e-05 0)
++ 0 0 3.34e-06 0 3.341e-06 {vdd} 6.48e-06 {vdd}
++ 6.481e-06 0 9.62e-06 0 9.621e-06 {vdd} 1.3465e-05 {vdd}
++ 1.3466e-05 0)
 Va2 a2_drv 0 PWL(
-+ 0 0 6.6e-06 0 6.601e-06 {vdd} 1.375e-05 {vdd}
-+ 1.3751e-05 0)
++ 0 0 6.48e-06 0 6.481e-06 {vdd} 1.3465e-05 {vdd}
++ 1.3466e-05 0)
 
 * output latches start at 0
 .ic v(xdut.xcp0.xsaa_q)=0 v(xdut.xcp0.xsaa_qb)={vdd} v(xdut.xcp0.xsab_q)=0 v(xdut.xcp0.xsab_qb)={vdd} v(xdut.xcp1.xsaa_q)=0 v(xdut.xcp1.xsaa_qb)={vdd} v(xdut.xcp1.xsab_q)=0 v(xdut.xcp1.xsab_qb)={vdd} v(xdut.xcp2.xsaa_q)=0 v(xdut.xcp2.xsaa_qb)={vdd} v(xdut.xcp2.xsab_q)=0 v(xdut.xcp2.xsab_qb)={vdd} v(xdut.xcp3.xsaa_q)=0 v(xdut.xcp3.xsaa_qb)={vdd} v(xdut.xcp3.xsab_q)=0 v(xdut.xcp3.xsab_qb)={vdd}
 
 .control
 set num_threads=1
-tran 1n 1.46e-05 0 10n
+tran 1n 1.43e-05 0 10n
 let half = v(vdd)[0]/2
 compose expected values 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1
 let reads = 20

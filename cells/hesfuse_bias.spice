@@ -131,12 +131,13 @@ XANP rampan rampa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ready ramp, started when the boost ends
-* 200 fF gives about 15 ns at 10 uA, which covers VBP settling from the boost level at sf
+* 100 fF gives about 8 ns at 10 uA (12 ns at fs, -40 C). The loads are already on by then,
+* so it covers VBP settling from the boost level and from the loads' turn-on dip.
 XRBP rampbsrc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRBS rampb rampan rampbsrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRBC rampb VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRBC rampb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRBR rampb enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -104,7 +104,7 @@ XIb3 biasenb BIASEN VDD VSS hesfuse_ctrl_inv wn=0.65 wp=1.3
 
 * loads at the end of the bias boost, precharge released at bias ready
 * The loads run only from the end of the boost, which saves about a third of the read
-* energy, and PRE holds the bit lines for the ready ramp's 15 ns after that.
+* energy, and PRE holds the bit lines for the ready ramp's 8 ns after that.
 XNld act LRDY loads_n VDD VSS hesfuse_ctrl_nand2
 XIl2 loads_n ldenb_n VDD VSS hesfuse_ctrl_slewinv
 XIl3 ldenb_n LDENB VDD VSS hesfuse_ctrl_slewinv
