@@ -20,14 +20,22 @@ column is a stack of device rows with a routing channel between each two rows:
     R0  n: bypass and precharge devices
     C0
 
-The true side of a column is on its left and the complement side is its mirror image.
+The true side of a column is on its left and the complement side is its electrical
+mirror image, down to the wiring: every net of the true side has a partner on the other
+side (SL and SLB, x and xb, clear and set and so on) with the same devices, neighbours,
+stubs, tracks, crossings and trunk. Devices without a partner (tail resets, equalizer,
+input pair, mirror outputs) are split in halves or centred, and the DOUT driver faces a
+dummy of its size. The offset of the amplifier depends on these pairs matching.
+
 Every source, drain, tap and upper resistor head runs on met1 into the channel on its
 side of the row, every gate and lower resistor head into the channel on the other side,
 and there lands on a met2 track of its net. The tracks of one net in different channels
 are joined by a vertical met3 trunk. Each channel lists its tracks from the bottom up:
-the lower part serves the row beneath and the upper part the row above. Two nets that
-never share an x range, such as SL and SLB, share one track. The port nets run across
-the whole column, so that the two columns join at the centre line.
+the lower part serves the row beneath and the upper part the row above. A pair whose
+nets stay on their own halves shares one track (SL left, SLB right). A pair whose nets
+reach both halves, such as x and xb around the input pair, takes two tracks that swap
+over at the column centre. The port nets run across the whole column, so that the two
+columns join at the centre line.
 """
 
 import argparse
@@ -70,36 +78,45 @@ GLOBAL = ["VDD", "VSS", "VBP", "LDENB", "PRE", "BYPT", "BYPC", "SATRACK", "SARES
 PORTS = {"BL": ("BLA", "BLB"), "BLB": ("BLBA", "BLBB"), "DOUT": ("DOUTA", "DOUTB")}
 
 # Channel tracks from the bottom up: (row beneath, row above). A tuple shares a track.
+# A twisted pair ("~", a, b) takes two tracks: the lower one carries a left of the column
+# centre and b right of it, the upper one the reverse. At the centre a steps across on
+# met2 and b on a met3 bridge, so a pair whose nets reach both halves still has mirrored
+# tracks. Which net takes the bridge alternates between channels.
 CHANNELS = [
-    ("C0", [], ["PRE", "BYPT", "BYPC"]),
+    ("C0", [], ["PRE", ("~", "BYPT", "BYPC")]),
     ("C1", ["VSS", ("BL", "BLB"), ("SL", "SLB")], ["VBP", "LDENB"]),
     ("C2", ["VDD", ("mirrort", "mirrorc"), ("SL", "SLB")], [("BL", "BLB")]),
     ("C3", [("slin", "slinb"), ("SL", "SLB")],
-     [("clearb", "setb"), "q", "qb", "clear", "set", "SARESET", "SADRAIN", "SATRACK"]),
-    ("C4", ["VSS", ("slin", "slinb"), ("hold", "holdb"), "x", "xb", ("clear", "set"),
-            ("clearb", "setb"), ("qb", "q"), "tail", "DOUT"],
-     ["DOUT", "tail", "x", "xb", ("clear", "set"), ("clearb", "setb"), ("qb", "q"), "VDD"]),
-    ("C5", ["SARESET", "hold", "holdb", "clear", "set", "q", "qb", ("clearb", "setb")], []),
+     [("~", "clear", "set"), ("clearb", "setb"), ("~", "qb", "q"), "SARESET", "SADRAIN", "SATRACK"]),
+    ("C4", ["VSS", ("slin", "slinb"), ("hold", "holdb"), ("x", "xb"), ("clear", "set"),
+            ("clearb", "setb"), ("qb", "q"), ("tail", "DOUT")],
+     [("~", "x", "xb"), ("tail", "DOUT"), ("clear", "set"), ("clearb", "setb"), ("qb", "q"), "VDD"]),
+    ("C5", [("~", "hold", "holdb"), "SARESET", ("~", "set", "clear"), ("clearb", "setb"),
+            ("~", "q", "qb")], []),
 ]
 STACK = ["C0", "R0", "C1", "R1", "C2", "R2", "C3", "R3", "C4", "R4", "C5"]
 
-# Trunk of a net: (side, k), k * 0.7 + 0.35 um left or right of the column centre
+# Trunk of a net: (side, k), k * 0.7 + 2.3 um left or right of the column centre, or on
+# both sides ("LR") for a net that has no partner. The centre is kept free for the bridges
+# of the twisted pairs. The input pair maps onto itself without exchanging x and xb, so a
+# trunk over it would couple to the same net on both sides: the trunks that cross row R4
+# stay outside the pair, but for VSS, which runs over the tail region between an x and an
+# xb drain. The hold capacitors drop from their tracks in C5 at k = 0, and DOUT has its
+# own trunk beside the driver.
 TRUNKS = {
-    "VSS": ("L", 0), "tail": ("R", 0),
-    "x": ("L", 1), "xb": ("R", 1),
-    "hold": ("L", 2), "holdb": ("R", 2),
-    "clear": ("L", 3), "set": ("R", 3),
-    "clearb": ("L", 4), "setb": ("R", 4),
-    "qb": ("L", 5), "q": ("R", 5),
-    "slin": ("L", 6), "slinb": ("R", 6),
-    "SL": ("L", 7), "SLB": ("R", 7),
-    "BL": ("L", 8), "BLB": ("R", 8),
-    "VDD": ("L", 9), "DOUT": ("R", 9),
-    "SARESET": ("L", 10),
+    "x": ("L", 0), "xb": ("R", 0),
+    "tail": ("LR", 1),
+    "slin": ("L", 2), "slinb": ("R", 2),
+    "SL": ("L", 3), "SLB": ("R", 3),
+    "hold": ("L", 4), "holdb": ("R", 4),
+    "clear": ("L", 5), "set": ("R", 5),
+    "clearb": ("L", 6), "setb": ("R", 6),
+    "qb": ("L", 7), "q": ("R", 7),
+    "VDD": ("LR", 8),
+    "SARESET": ("LR", 9),
+    "BL": ("L", 10), "BLB": ("R", 10),
 }
-
-# Pairs whose own tracks in one channel reach alike, mirrored
-BALANCE = [("x", "xb"), ("clear", "set")]
+TRUNK_0 = 2.3
 
 # The complement side of a column is the true side mirrored with these nets exchanged.
 SWAP = [("SL", "SLB"), ("BL", "BLB"), ("BYPT", "BYPC"), ("mirrort", "mirrorc"),
@@ -140,10 +157,6 @@ def swap(net):
     return MAP.get(net, net)
 
 
-def nets_of(entry):
-    return entry if isinstance(entry, tuple) else (entry,)
-
-
 def cuts(size, space, lo, hi):
     """Starts of as many cuts as fit in [lo, hi], centred."""
     n = max(1, int((hi - lo - size) / (size + space) + 1e-6) + 1)
@@ -168,10 +181,10 @@ class Canvas:
 
 class Row:
     """Drawing frame of a device row: local y = 0 is the gate side of the diffusion and
-    local y grows away from the gates, upward if up."""
+    local y grows away from the gates, upward if up. centre: x of the column centre."""
 
-    def __init__(self, cv, y0, up):
-        self.cv, self.y0, self.s = cv, y0, 1 if up else -1
+    def __init__(self, cv, y0, up, centre):
+        self.cv, self.y0, self.s, self.centre = cv, y0, 1 if up else -1, centre
         self.terms = []
 
     def y(self, ly):
@@ -187,9 +200,9 @@ class Row:
 
 # ---------------------------------------------------------------- devices
 
-def sd_contact(row, xa, xb, h, net, end):
+def sd_contact(row, xa, xb, h, net, end, shift=0.0):
     """licon, li1, mcon and met1 on diffusion or tap [xa, xb] x [0, h]; end: diffusion
-    beyond the cuts along y."""
+    beyond the cuts along y; shift: the stub leaves this far to the side."""
     xc = (xa + xb) / 2
     ys = cuts(0.17, 0.17, end, h - end)
     for y in ys:
@@ -203,7 +216,9 @@ def sd_contact(row, xa, xb, h, net, end):
         row.box("mcon", xc - 0.085, y, xc + 0.085, y + 0.17)
     top = max(ms[-1] + 0.23, h)
     row.box("m1", xc - STUB_W / 2, ms[0] - 0.06, xc + STUB_W / 2, top)
-    row.term("sd", net, xc, top)
+    if shift:
+        row.box("m1", min(xc, xc + shift) - STUB_W / 2, top - 0.3, max(xc, xc + shift) + STUB_W / 2, top)
+    row.term("sd", net, xc + shift, top)
 
 
 def inner_region(l):
@@ -215,10 +230,13 @@ def mos_width(l, nf):
     return snap(0.58 + nf * l + (nf - 1) * inner_region(l))
 
 
-def mos(row, x0, w, l, sd, gates, levels):
+def mos(row, x0, w, l, sd, gates, levels, spread=0.0, exit_near=None):
     """A MOS of len(gates) fingers of width w. sd: the net of each diffusion region, left
-    to right (None: no contact); gates: the net of each finger, each net on one met1 bar
-    in the gate contact row levels[net] (default 1, next to the diffusion)."""
+    to right (None: no contact); gates: the net of each finger, each name on one met1 bar
+    in the gate contact row levels[name] (default 1, next to the diffusion). A name may
+    carry a tag (hold#2) to give fingers of one net bars of their own. spread moves the
+    stubs of the two end regions outward. exit_near: the bars leave from the finger
+    nearest this distance from the column centre, on their own side."""
     nf = len(gates)
     assert len(sd) == nf + 1
     widths = [0.29] + [inner_region(l)] * (nf - 1) + [0.29]
@@ -230,9 +248,10 @@ def mos(row, x0, w, l, sd, gates, levels):
             gx.append(x)
             x += l
     row.box("diff", x0, 0, x, w)
-    for (a, b), net in zip(regions, sd):
+    for i, ((a, b), net) in enumerate(zip(regions, sd)):
         if net is not None:
-            sd_contact(row, a, b, w, net, 0.06)
+            shift = -spread if i == 0 else spread if i == nf else 0.0
+            sd_contact(row, a, b, w, net, 0.06, shift)
     pw, mw = max(l, 0.33), max(l, 0.29)
     bars = {}
     for i, (g, xg) in enumerate(zip(gates, gx)):
@@ -242,7 +261,7 @@ def mos(row, x0, w, l, sd, gates, levels):
         row.box("poly", xc - pw / 2, yc - 0.165, xc + pw / 2, yc + 0.165)
         row.box("licon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         row.box("li", xc - pw / 2, yc - 0.085, xc + pw / 2, yc + 0.085)
-        if g == DUMMY:
+        if g.split(":")[0] == DUMMY:
             # an end finger with gate, source and drain on one net, which LVS drops:
             # li1 ties its gate to the outer region
             end = 0 if i == 0 else nf
@@ -250,6 +269,11 @@ def mos(row, x0, w, l, sd, gates, levels):
             xr = sum(regions[end]) / 2
             row.box("li", xr - 0.085, yc - 0.085, xr + 0.085, min(0.3, w / 2))
             row.box("li", min(xr, xc) - 0.085, yc - 0.085, max(xr, xc) + 0.085, yc + 0.085)
+            if ":" in g:
+                # dummy:NET draws the gate bar and stub of NET with no mcon, as the
+                # mirror image of a real device's gate wiring
+                row.box("m1", xc - mw / 2, yc - 0.15, xc + mw / 2, yc + 0.15)
+                row.term("g", g.split(":")[1], xc, yc - 0.15)
             continue
         row.box("mcon", xc - 0.085, yc - 0.085, xc + 0.085, yc + 0.085)
         a, b, _, xs = bars.get(g, (xc - mw / 2, xc + mw / 2, yc, []))
@@ -259,15 +283,23 @@ def mos(row, x0, w, l, sd, gates, levels):
     centres = [xg + l / 2 for xg in gx]
     ylow = GATE_Y - LEVEL_P * (max([levels.get(g, 1) for g in gates]) - 1)
     row.box("npc", min(centres) - 0.185, ylow - 0.185, max(centres) + 0.185, GATE_Y + 0.185)
-    # each bar leaves from its first or last finger, clear of the bars farther out
+    # each bar leaves from its finger farther from the column centre, clear of the bars
+    # farther out, so that mirrored devices have mirrored stubs. A bar centred on the
+    # column leaves from both ends.
     for g, (a, b, yc, xs) in bars.items():
-        for xd in (xs[0], xs[-1]):
-            if all(not (yo < yc and xd + STUB_W / 2 + 0.14 > ao and xd - STUB_W / 2 - 0.14 < bo)
-                   for h, (ao, bo, yo, _) in bars.items() if h != g):
-                row.term("g", g, xd, yc - 0.15)
-                break
+        if exit_near is None:
+            ends = sorted({xs[0], xs[-1]}, key=lambda xd: -abs(xd - row.centre))
         else:
+            side = 1 if xs[0] + xs[-1] > 2 * row.centre else -1
+            ends = sorted(xs, key=lambda xd: abs(xd - row.centre - side * exit_near))[:1]
+        both = len(ends) == 2 and abs(xs[0] + xs[-1] - 2 * row.centre) < 1e-3
+        clear = [xd for xd in ends
+                 if all(not (yo < yc and xd + STUB_W / 2 + 0.14 > ao and xd - STUB_W / 2 - 0.14 < bo)
+                        for h, (ao, bo, yo, _) in bars.items() if h != g)]
+        if not clear or (both and len(clear) < 2):
             raise ValueError("the gate bar of %s has no clear way out" % g)
+        for xd in clear if both else clear[:1]:
+            row.term("g", g.split("#")[0], xd, yc - 0.15)
 
 
 def tap(row, x0, h, net):
@@ -361,7 +393,8 @@ class Item:
         """hrow: the row's height; resistors align their upper ends with it."""
         k = self.kw
         if self.kind == "mos":
-            mos(row, x0, k["w"], k["l"], k["sd"], k["gates"], k["levels"])
+            mos(row, x0, k["w"], k["l"], k["sd"], k["gates"], k["levels"], k["spread"],
+                k.get("exit_near"))
         elif self.kind == "tap":
             tap(row, x0, min(k["h"], hrow), k["net"])
         elif self.kind == "res":
@@ -370,18 +403,35 @@ class Item:
             res_series(row, x0, k["w"], k["l"], k["n"], hrow - self.height(), k["left"], k["right"])
 
 
-def N(size, sd, gates, parts=1, levels=None):
+def N(size, sd, gates, parts=1, levels=None, spread=0.0):
     w, l = SIZE[size][:2]
-    return Item("mos", pol="n", w=w / parts, l=l, sd=sd, gates=gates, levels=levels or {})
+    return Item("mos", pol="n", w=w / parts, l=l, sd=sd, gates=gates, levels=levels or {},
+                spread=spread)
 
 
-def P(size, sd, gates, parts=1, levels=None):
+def P(size, sd, gates, parts=1, levels=None, spread=0.0):
     w, l = SIZE[size][:2]
-    return Item("mos", pol="p", w=w / parts, l=l, sd=sd, gates=gates, levels=levels or {})
+    return Item("mos", pol="p", w=w / parts, l=l, sd=sd, gates=gates, levels=levels or {},
+                spread=spread)
 
 
 def TAP(net, h):
     return Item("tap", net=net, h=h)
+
+
+def quiet_spot(pair):
+    """Distance from the column centre of the pair's tail region that lies between an x
+    and an xb drain, nearest the centre."""
+    k = pair.kw
+    nf = len(k["gates"])
+    x, centres = -pair.width() / 2, []
+    for i, rw in enumerate([0.29] + [inner_region(k["l"])] * (nf - 1) + [0.29]):
+        centres.append(x + rw / 2)
+        x += rw + k["l"]
+    sd = k["sd"]
+    spots = [-centres[i] for i in range(1, nf) if centres[i] < 0 and sd[i] == "tail"
+             and {sd[i - 1], sd[i + 1]} == {"x", "xb"}]
+    return snap(min(spots))
 
 
 def mirror(items):
@@ -411,36 +461,44 @@ def rows():
             Item("res", w=SIZE["reference"][0], l=SIZE["reference"][1], top="SL", bottom="BL")]
     r["R2"] = ("res", True, left, [], mirror(left))
 
-    # R3: SR latch and latch NMOS outside, resets and input switch inside; the tail reset
-    # and the DOUT driver on the right
+    # R3: SR latch and latch NMOS outside, resets and input switch inside, a tail reset
+    # finger each side of the equalizer. The DOUT driver sits at the outer end of the
+    # complement side, and a dummy of its size at the outer end of the true side, whose
+    # gate wiring on q mirrors the driver's on qb.
     left = [TAP("VSS", 1.0),
+            N("drivern", ["VSS", "VSS"], [DUMMY + ":q"]),
             N("invn", ["VSS", "clearb"], ["clear"]),
             N("nandn", ["qb", None, "VSS"], ["clearb", "q"]),
             N("latchn", ["VSS", "clear"], ["set"]),
             N("reset", ["clear", "VSS", "x"], ["SADRAIN", "SADRAIN"]),
-            N("switch", ["slin", "hold"], ["SATRACK"])]
+            N("switch", ["slin", "hold"], ["SATRACK"]),
+            N("reset", ["VSS", "tail"], ["SARESET"], parts=2)]
     right = mirror(left)
-    right[-1:-1] = [N("reset", ["VSS", "tail", "VSS"], ["SARESET", "SARESET"], parts=2),
-                    N("drivern", ["VSS", "DOUT"], ["qb"])]
-    r["R3"] = ("n", True, left, [N("equalize", ["x", "xb"], ["SADRAIN"])], right)
+    right[-2] = N("drivern", ["VSS", "DOUT"], ["qb"])
+    # the equalizer's stubs step apart so that x and xb share a track
+    centre = [N("equalize", ["x", "xb"], ["SADRAIN"], spread=0.1)]
+    r["R3"] = ("n", True, left, centre, right)
 
     # R4: SR latch and latch PMOS outside, a tail finger and an n-tap each side of the
     # input pair. The pair is common-centroid in units of two fingers on one drain, ABBA,
-    # hold (x) on the outer units, between dummies.
+    # hold (x) on the outer units, between dummies. Each unit has a gate bar of its own.
     n = SIZE["input"][2]
     assert n % 2 == 0
     units = ["hold" if u % 4 in (0, 3) else "holdb" for u in range(n)]
-    gates = [DUMMY] + [g for g in units for _ in (0, 1)] + [DUMMY]
+    gates = [DUMMY] + ["%s#%d" % (g, u) for u, g in enumerate(units) for _ in (0, 1)] + [DUMMY]
     sd = ["tail", "tail"] + [s for g in units for s in ("x" if g == "hold" else "xb", "tail")] + ["tail"]
     left = [TAP("VDD", 2.0),
+            P("driverp", ["VDD", "VDD"], [DUMMY + ":q"]),
             P("invp", ["VDD", "clearb"], ["clear"]),
             P("nandp", ["VDD", "qb", "VDD"], ["clearb", "q"]),
             P("latchp", ["clear", "x"], ["set"]),
             P("tail", ["VDD", "tail"], ["SARESET"], parts=2),
             TAP("VDD", 2.0)]
     right = mirror(left)
-    right[-1:-1] = [P("driverp", ["VDD", "DOUT"], ["qb"])]
-    r["R4"] = ("p", False, left, [P("input", sd, gates, parts=n, levels={"holdb": 2})], right)
+    right[-2] = P("driverp", ["VDD", "DOUT"], ["qb"])
+    pair = P("input", sd, gates, parts=n)
+    pair.kw["exit_near"] = quiet_spot(pair)
+    r["R4"] = ("p", False, left, [pair], right)
     return r
 
 
@@ -535,13 +593,14 @@ def draw_column(col):
     placed = {k: place(*v[2:]) for k, v in spec.items()}
     half = max(max(abs(x), abs(x + it.width())) for p in placed.values() for it, x in p)
     half = max(half, SIZE["hold"][0] + PLATE_GAP / 2 + 0.2,
-               0.35 + TRUNK_P * max(k for _, k in TRUNKS.values()) + 0.2)
+               TRUNK_0 + TRUNK_P * max(k for _, k in TRUNKS.values()) + 0.2)
     wc = round(2 * (half + 0.7), 2)
     xc = wc / 2
 
     # the stack from the bottom: a channel's tracks, a row's extent
     chan = {name: (lo, hi) for name, lo, hi in CHANNELS}
-    entries = {}   # channel -> [(part, entry, y)]
+    entries = {}   # channel -> [(part, nets left of the centre, nets right of it, y)]
+    twists = []    # (net on met2, net on the bridge, lower y)
     row_at = {}
     y = 0.0
     for name in STACK:
@@ -550,7 +609,15 @@ def draw_column(col):
             entries[name] = []
             for part, lst in zip(("lo", "hi"), chan[name]):
                 for e in lst:
-                    entries[name].append((part, e, snap(y)))
+                    if e[0] == "~":
+                        a, b = e[1:]
+                        twists.append((a, b, snap(y)))
+                        entries[name].append((part, {a}, {b}, snap(y)))
+                        entries[name].append((part, {b}, {a}, snap(y + TRACK_P)))
+                        y += 2 * TRACK_P
+                        continue
+                    nets = set(e) if isinstance(e, tuple) else {e}
+                    entries[name].append((part, nets, nets, snap(y)))
                     y += TRACK_P
             y += EDGE - TRACK_P
         else:
@@ -568,7 +635,7 @@ def draw_column(col):
         if name in chan:
             continue
         pol, up = spec[name][:2]
-        row = Row(cv, row_at[name], up)
+        row = Row(cv, row_at[name], up, xc)
         hrow = max(it.height() for it, _ in placed[name])
         for it, x in placed[name]:
             it.draw(row, xc + x, hrow)
@@ -577,60 +644,106 @@ def draw_column(col):
             key = (STACK[i + 1], "lo") if (side == "sd") == up else (STACK[i - 1], "hi")
             sides.setdefault(key, []).append((net, x, yt))
 
+    def nets_at(left, right, x):
+        return left if x < xc else right
+
     # stubs onto tracks; a track is known by its y
     span = {}      # (y, net) -> [x ...]
-    tracks = {}    # net -> [y ...]
     for (ch, part), terms in sides.items():
         for net, x, yt in terms:
-            hit = [ty for p, e, ty in entries[ch] if p == part and net in nets_of(e)]
+            hit = [ty for p, lf, rt, ty in entries[ch] if p == part and net in nets_at(lf, rt, x)]
             if not hit:
                 raise ValueError("no track for %s in %s (%s)" % (net, ch, part))
             ty = hit[0]
             cv.box("m1", x - STUB_W / 2, yt, x + STUB_W / 2, ty + (0.16 if part == "lo" else -0.16))
             cv.cut("via1", x, ty, 0.15)
             span.setdefault((ty, net), []).append(x)
+    tracks = {}    # net -> [y ...]
     for ch, lst in entries.items():
-        for part, e, ty in lst:
-            for net in nets_of(e):
+        for _, lf, rt, ty in lst:
+            for net in sorted(lf | rt):
                 tracks.setdefault(net, []).append(ty)
-                if (ty, net) not in span:
-                    raise ValueError("the track of %s in %s is not used" % (net, ch))
 
-    # trunks; VSS runs on into the capacitors' bottom plate
+    # twisted pairs: one net steps across on met2, the other on a met3 bridge
+    for a, b, y1 in twists:
+        y2 = snap(y1 + TRACK_P)
+        cv.box("m2", xc - TRACK_W / 2, y1 - TRACK_W / 2, xc + TRACK_W / 2, y2 + TRACK_W / 2)
+        span.setdefault((y1, a), []).append(xc - 0.04)
+        span.setdefault((y2, a), []).append(xc + 0.04)
+        for x, ty in ((xc - 0.5, y2), (xc + 0.5, y1)):
+            cv.cut("via2", x, ty, 0.2)
+            span.setdefault((ty, b), []).append(x)
+        cv.box("m3", xc - 0.665, y2 - 0.165, xc + 0.665, y2 + 0.165)
+        cv.box("m3", xc + 0.335, y1 - 0.165, xc + 0.665, y2 + 0.165)
+
+    # trunks, mirrored in pairs
     trunk_x = {}
-    for net, tys in tracks.items():
-        if len(tys) < 2 and net not in ("hold", "holdb", "VSS"):
+    slots = {}
+    for net, (side, k) in TRUNKS.items():
+        if net not in tracks:
             continue
-        side, k = TRUNKS[net]
-        if (side, k) in [TRUNKS[n] for n in trunk_x]:
-            raise ValueError("the trunk of %s takes a slot already used" % net)
-        x = xc + (-1 if side == "L" else 1) * (0.35 + TRUNK_P * k)
-        trunk_x[net] = x
-        hi = {"hold": y_mim - 1.5, "holdb": y_mim - 1.5, "VSS": y_mim}.get(net, max(tys) + 0.19)
-        cv.box("m3", x - TRUNK_W / 2, min(tys) - 0.19, x + TRUNK_W / 2, hi)
+        for sign in [-1, 1] if side == "LR" else [-1 if side == "L" else 1]:
+            x = xc + sign * (TRUNK_0 + TRUNK_P * k)
+            if slots.setdefault(snap(x), net) != net:
+                raise ValueError("the trunk of %s takes a slot already used" % net)
+            tys = sorted({ty for lst in entries.values() for _, lf, rt, ty in lst
+                          if net in nets_at(lf, rt, x)})
+            if len(tys) < 2:
+                continue
+            cv.box("m3", x - TRUNK_W / 2, min(tys) - 0.19, x + TRUNK_W / 2, max(tys) + 0.19)
+            for ty in tys:
+                cv.cut("via2", x, ty, 0.2)
+                span.setdefault((ty, net), []).append(x)
+    # VSS over the pair's quiet spot, into the capacitors' bottom plate
+    quiet = spec["R4"][3][0].kw["exit_near"]
+    for x in (xc - quiet, xc + quiet):
+        tys = sorted(set(tracks["VSS"]))
+        cv.box("m3", x - TRUNK_W / 2, tys[0] - 0.19, x + TRUNK_W / 2, y_mim)
         for ty in tys:
             cv.cut("via2", x, ty, 0.2)
-            span[(ty, net)].append(x)
+            span[(ty, "VSS")].append(x)
+    # hold capacitors: a drop from the top plate down to the track in C5
+    for net, sign in (("hold", -1), ("holdb", 1)):
+        x = xc + sign * TRUNK_0
+        ty = [ty for _, lf, rt, ty in entries["C5"] if net in nets_at(lf, rt, x)][0]
+        cv.box("m3", x - TRUNK_W / 2, ty - 0.19, x + TRUNK_W / 2, y_mim - 1.5)
+        cv.cut("via2", x, ty, 0.2)
+        span[(ty, net)].append(x)
+        trunk_x[net] = x
 
-    # tracks; the tracks of a balanced pair in one channel reach alike
-    reach = {k: (min(xs) - 0.19, max(xs) + 0.19) for k, xs in span.items()}
-    for a, b in BALANCE:
-        for lst in entries.values():
-            for ya, yb in zip([ty for _, e, ty in lst if e == a], [ty for _, e, ty in lst if e == b]):
-                lo = min(reach[(ya, a)][0], 2 * xc - reach[(yb, b)][1])
-                hi = max(reach[(ya, a)][1], 2 * xc - reach[(yb, b)][0])
-                reach[(ya, a)], reach[(yb, b)] = (lo, hi), (2 * xc - hi, 2 * xc - lo)
-    for (ty, net), (lo, hi) in reach.items():
-        if net in GLOBAL:
-            lo, hi = reach[(ty, net)] = (0.0, wc)
-        elif lo < 0.3 or hi > wc - 0.3:
-            raise ValueError("the track of %s at y %.3f reaches the column's edge" % (net, ty))
-        cv.box("m2", lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
+    # DOUT joins its two driver halves just outside them
+    tys = sorted(set(tracks["DOUT"]))
+    x = max(x for ty in tys for x in span[(ty, "DOUT")]) + 0.45
+    cv.box("m3", x - TRUNK_W / 2, tys[0] - 0.19, x + TRUNK_W / 2, tys[-1] + 0.19)
+    for ty in tys:
+        cv.cut("via2", x, ty, 0.2)
+        span[(ty, "DOUT")].append(x)
+
+    # tracks, each reaching as far as the mirror image of its partner's track
+    raw = {k: (min(xs) - 0.19, max(xs) + 0.19) for k, xs in span.items()}
+    reach = {}
     for ch, lst in entries.items():
-        for _, e, ty in lst:
-            s = sorted(reach[(ty, n)] for n in nets_of(e))
+        for part, lf, rt, ty in lst:
+            twisted = lf != rt
+            for net in lf | rt:
+                if (ty, net) not in raw:
+                    raise ValueError("the track of %s in %s is not used" % (net, ch))
+                lo, hi = raw[(ty, net)]
+                if net in GLOBAL:
+                    lo, hi = (0.0 if net in lf else lo, wc if net in rt else hi)
+                elif net != "DOUT":
+                    plo, phi = raw.get((ty, swap(net)), (lo, hi))
+                    if not twisted or net in lf:
+                        lo = min(lo, 2 * xc - phi)
+                    if not twisted or net in rt:
+                        hi = max(hi, 2 * xc - plo)
+                    if lo < 0.3 or hi > wc - 0.3:
+                        raise ValueError("the track of %s at y %.3f reaches the column's edge" % (net, ty))
+                reach[(ty, net)] = (lo, hi)
+                cv.box("m2", lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
+            s = sorted(reach[(ty, n)] for n in lf | rt)
             if any(a2 - b1 < 0.14 for (_, b1), (a2, _) in zip(s, s[1:])):
-                raise ValueError("the nets %s overlap on their shared track in %s" % (e, ch))
+                raise ValueError("the nets %s overlap on their shared track in %s" % (sorted(lf | rt), ch))
 
     mim(cv, xc, y_mim, trunk_x)
     labels = {}
