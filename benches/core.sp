@@ -19,8 +19,8 @@ hesfuse core bench: both columns of hesfuse_colpair read through fuse cells
 * and LDENB fall together 5 ns later (bias ready), and t_sae after the start TRACK falls,
 * RESET 0.3 ns later and DRAINRESET 0.3 ns after that. Half a nanosecond after TRACK the
 * loads, PRE and the word line return, the bypass closes once the word line is low, and
-* 10 ns after TRACK the amplifier lines return: RESET and DRAINRESET, then TRACK. A read
-* takes t_sae + 20 ns. VBP comes from a PMOS diode fed with 10 uA, as from hesfuse_bias.
+* the amplifier lines return as RD would fall, t_rd after the start: RESET and DRAINRESET,
+* then TRACK. A read takes t_rd + t_rd_low. VBP comes from a PMOS diode fed with 10 uA, as from hesfuse_bias.
 *
 * No latch starts at a set value and no inner node is probed, so the bench also holds
 * for an extracted layout with a fault in it: an amplifier that does not fire keeps its
@@ -32,7 +32,7 @@ hesfuse core bench: both columns of hesfuse_colpair read through fuse cells
 .include ../models/hesfuse_fuse.spice
 
 .param r_intact = 100 r_normal = 2.5k r_pass = 16k r_reject = 6k
-.param t_first = 5n t_read = {t_sae + 20n} t_load = 5n t_back = {t_sae + 10n}
+.param t_first = 5n t_read = {t_rd + t_rd_low} t_load = 5n t_back = {t_rd}
 .csparam t_stop = {t_first + 6*t_read} first = {t_first} period = {t_read} supply = {vdd}
 
 Vvdd VDD 0 {vdd}

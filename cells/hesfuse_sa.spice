@@ -11,7 +11,7 @@
 * then lands on the same small node on both sides and drains into SL at about
 * 1 uA, whatever the bit line behind SL looks like, so a low-impedance intact side
 * and a high-impedance reference side take the same error.
-* series resistors: 50 kohm, 1.5 ns with the hold capacitance
+* series resistors: 50 kohm, about 3 ns with the hold node
 Xseries SL slin VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xseriesb SLB slinb VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * switches: minimum device passes 0 to 0.7 V at ss with 0.5 fC of channel charge
@@ -20,9 +20,12 @@ Xswitch slin TRACK hold VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xswitchb slinb TRACK holdb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitors: 22 fF MIM, 0.15% matching, tracking load near 37 fF with the gate
-Xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-Xholdb holdb VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* hold capacitors: 11 fF MIM, 0.2% matching
+* The held gate follows the tail through the pair's own capacitance, which keeps the
+* pair at a low overdrive and its gain ahead of the latch high, so the hold capacitance
+* stays small. At 100 fF the offset at ff doubled.
+Xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+Xholdb holdb VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * tail
 * tail: W 4 um sources enough for the pair at sf and 1.62 V, L 0.2 for leakage
@@ -30,18 +33,23 @@ Xtail tail RESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* input pair: 8 um2 each for 2.9 mV sigma difference in threshold
-Xinput x hold tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
-Xinputb xb holdb tail VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=4.64 as=4.64 pd=34.32 ps=34.32
+* input pair: 32 um2 each for 1.5 mV sigma difference in threshold. Its gate capacitance
+* against the hold node sets the gain that divides the latch's offset (2.7 mV in all at ff
+* against 6.2 mV at 8 um2). Note that the decision at sf then needs the present read
+* length: with DOUT taken 12 ns after SAENb, no amplifier had decided at sf.
+Xinput x hold tail VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xinputb xb holdb tail VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * regenerative latch
-* latch PMOS and NMOS: 2.3 um2 each, the floor that the offset budget allows
-Xlatchp clear set x VDD sky130_fd_pr__pfet_01v8 w=4.6 l=0.5
-+ ad=1.33 as=1.33 pd=9.78 ps=9.78
-Xlatchpb set clear xb VDD sky130_fd_pr__pfet_01v8 w=4.6 l=0.5
-+ ad=1.33 as=1.33 pd=9.78 ps=9.78
+* latch PMOS: 9.2 um2 at the same W/L, since at 2.3 um2 it was the largest term (3.8 mV
+* at the input at ff)
+Xlatchp clear set x VDD sky130_fd_pr__pfet_01v8 w=9.2 l=1
++ ad=2.67 as=2.67 pd=18.98 ps=18.98
+Xlatchpb set clear xb VDD sky130_fd_pr__pfet_01v8 w=9.2 l=1
++ ad=2.67 as=2.67 pd=18.98 ps=18.98
+* latch NMOS: 2.3 um2, under 1 mV at the input, and 9.2 um2 gained nothing
 Xlatchn clear set VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.5
 + ad=1.33 as=1.33 pd=9.78 ps=9.78
 Xlatchnb set clear VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.5
@@ -67,8 +75,10 @@ Xresetset set DRAINRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 * SR latch, q high for DOUT = 1
 * The latch hangs behind two equal inverters, so the StrongARM outputs see the same
 * load whatever the latch holds and the last result does not bias the next.
-Xsetinv set setb VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84
-Xclearinv clear clearb VDD VSS hesfuse_sa_inv wn=0.42 wp=0.84
+* The first of these inverters to switch sets the latch, so their threshold mismatch
+* counts at the input (1.1 mV at ff at minimum size). At 1/2 um it should be near 0.5 mV.
+Xsetinv set setb VDD VSS hesfuse_sa_inv wn=1 wp=2
+Xclearinv clear clearb VDD VSS hesfuse_sa_inv wn=1 wp=2
 Xlatchq setb qb q VDD VSS hesfuse_sa_nand2 wn=0.42 wp=0.84
 Xlatchqb clearb q qb VDD VSS hesfuse_sa_nand2 wn=0.42 wp=0.84
 

@@ -57,15 +57,15 @@ SIZE = {
     "reference": (0.69, 20.14),    # XRT, XRC
     "series": (0.35, 50.0, 4),     # Xseries, Xseriesb (even parts)
     "switch": (0.42, 0.15),        # Xswitch, Xswitchb
-    "hold": (3.2, 3.2),            # Xhold, Xholdb
+    "hold": (2.3, 2.3),            # Xhold, Xholdb
     "tail": (4.0, 0.2, 2),         # Xtail, a finger each side of the input pair
-    "input": (16.0, 0.5, 4),       # Xinput, Xinputb (even parts)
-    "latchp": (4.6, 0.5),          # Xlatchp, Xlatchpb
+    "input": (64.0, 0.5, 16),       # Xinput, Xinputb (even parts)
+    "latchp": (9.2, 1.0),          # Xlatchp, Xlatchpb
     "latchn": (4.6, 0.5),          # Xlatchn, Xlatchnb
     "reset": (0.84, 0.15),         # Xresetx(b), Xresetclear, Xresetset; Xresettail in 2 parts
     "equalize": (2.0, 0.15),       # Xequalize
-    "invn": (0.42, 0.15),          # SR latch inverters
-    "invp": (0.84, 0.2),
+    "invn": (1.0, 0.15),          # SR latch inverters
+    "invp": (2.0, 0.2),
     "nandn": (0.84, 0.15),         # SR latch NAND2, NMOS at twice wn
     "nandp": (0.84, 0.2),
     "drivern": (1.0, 0.15),        # DOUT inverter
