@@ -33,14 +33,14 @@ Xtail tail RESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* input pair: 32 um2 each for 1.5 mV sigma difference in threshold. Its gate capacitance
-* against the hold node sets the gain that divides the latch's offset (2.7 mV in all at ff
-* against 6.2 mV at 8 um2). Note that the decision at sf then needs the present read
-* length: with DOUT taken 12 ns after SAENb, no amplifier had decided at sf.
-Xinput x hold tail VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
-+ ad=18.56 as=18.56 pd=128.58 ps=128.58
-Xinputb xb holdb tail VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
-+ ad=18.56 as=18.56 pd=128.58 ps=128.58
+* input pair: 16 um2 each for 2.1 mV sigma difference in threshold. Its gate capacitance
+* against the hold node sets the gain that divides the latch's offset. At 32 um2 the
+* offset fell further, but the read energy at tt rose by 2.8 pJ and the shortest working
+* t_SAE at ss, 105 C by 5 ns.
+Xinput x hold tail VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8
++ ad=9.28 as=9.28 pd=64.58 ps=64.58
+Xinputb xb holdb tail VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8
++ ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * regenerative latch
 * latch PMOS: 9.2 um2 at the same W/L, since at 2.3 um2 it was the largest term (3.8 mV

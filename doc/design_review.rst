@@ -124,3 +124,132 @@ margin or makes a row unable to fail, *low* is cost or bookkeeping.
      - The macro bench makes both margin reads after every program pulse and checks all
        eight bits: programmed bits return their data and blank bits the inverse of DIN.
      - macro bench
+
+Review of the first release and of the plan for the next two
+------------------------------------------------------------
+
+The landed first release was read again with its waveforms and CI run, and the plan for
+the drawn core, the model and the sequencer was read for faults between the parts. Rows 21,
+22 and 24 belong to the model and the sequencer, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - CI took about 21,000 CPU-s on 8 cores, while a 2-core CI machine stops at 14,400,
+       and extraction adds to every read.
+     - high
+     - The amplifier timing is one copy in ``hesfuse_ctrl``, the program select is its
+       own cell, the read benches run on the read path, a trip run parses once, and every
+       operating point starts with gmin stepping. Still open: see the CPU figures in the
+       README.
+     - CPU-s printed by ``.ci/run``
+   * - 16
+     - The normal trip's mean plus 3 sigma was 2.41 kohm at ff against 2.5, with an offset
+       sigma near 5 mV, twice the input pair's share.
+     - high
+     - The offset was broken down by device group (``doc/offset.rst``). The latch PMOS was
+       the largest term, so the input pair is 32 um2, the latch PMOS 9.2 um2 and the set
+       and clear inverters wider.
+     - trip rows at every corner; ``make bias-range``
+   * - 17
+     - Read energy was 38.2 pJ at tt against 40.
+     - medium
+     - The loads turn on at the end of the bias boost, the ready ramp is 8 ns and the
+       datasheet t_SAE is 90 ns.
+     - read_energy
+   * - 18
+     - MRG and DIN had no setup or hold, and a bench moved them while RWL was falling.
+     - medium
+     - ``hesfuse_timing.inc`` gives t_mode_setup, t_mode_hold and t_rd_low. The fusepeak
+       bench moves MRG and DIN exactly t_mode_setup before RD, the macro bench exactly
+       t_mode_hold after RD with RD low for exactly t_rd_low.
+     - fusepeak and macro benches; fusepeak prints how long RWL is low before RD falls
+   * - 19
+     - The intact-fuse peak follows IBIAS: about 16.9 uA at ff with IBIAS 20% high.
+     - medium
+     - The IBIAS range is recorded with fusepeak and trip at both ends.
+     - ``make bias-range``
+   * - 20
+     - The margin trip's mean minus 3 sigma was 6.87 kohm at sf (6.30 with another draw).
+     - medium
+     - Open. The mirror ratio is now the largest term (``doc/offset.rst``), and a better
+       mirror needs the bias diode and ramp copies changed with the load outputs.
+     - trip_margin rows; ``make mismatch``
+   * - 21
+     - FSHI falls with FSOURCE still at 2 to 2.8 V, so a verify read started on FSHI alone
+       can keep a stale DOUT.
+     - high
+     - The sequencer counts the program supply's settling time after FSHI changes.
+     - not built yet (pending)
+   * - 22
+     - Nothing checks the sequencer's read timing against the macro's.
+     - medium
+     - The model checks every rule of the timing include.
+     - not built yet (pending)
+   * - 23
+     - 60 CPU-s a trip run does not fit the CI budget.
+     - medium
+     - As row 15.
+     - CPU-s printed by ``.ci/run``
+   * - 24
+     - A model fault in a drawn cell cannot be caught, since extraction ignores its
+       schematic.
+     - medium
+     - The model fault goes in a block still simulated from its schematic.
+     - not built yet (pending)
+   * - 25
+     - The energy budget counted 60 ns of load current where the loads ran 100 ns.
+     - low
+     - As row 17.
+     - read_energy
+
+Review of the shared sense timing and the new trip search
+---------------------------------------------------------
+
+Moving the amplifier timing into ``hesfuse_ctrl`` changed the architecture, so the change
+was read again by a reviewer with no part in it, with short simulations on copies. The
+ordering of the shared lines held at every corner (SATRACK leads SARESET by 0.57 to
+1.0 ns, SADRAIN follows by 0.6 to 1.1 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - With DOUT taken 12 ns after SAENb, an amplifier at ss with 1 mV across it had not
+       decided, so the read counted as the latch's start value and the trips moved by
+       some 130 ohm.
+     - high
+     - The trip bench takes DOUT as RD falls.
+     - trip bench, nominal trips of both polarities at ss and sf
+   * - 27
+     - Loads turned on with PRE's release pulled VBP down by 50 to 70 mV as PRE let go
+       (4.8% at ff).
+     - medium
+     - The loads turn on at LRDY, the end of the boost, ahead of the ready ramp.
+     - access bench, ``vbp_error_pct``
+   * - 28
+     - The trip figures were grid points of the search, so a trip up to 2% past a limit
+       could be reported inside it.
+     - medium
+     - Each figure takes the bracket end on the side of its row's limit.
+     - ``tests/test_trip.py``, trips just past each limit
+   * - 29
+     - MRG and DIN cases at the datasheet minimum could not fail, since RWL is low before
+       RD falls.
+     - low
+     - The hold is 0 ns after RD falls, and the fusepeak bench prints how long before RD
+       falls RWL is below 0.5 V.
+     - fusepeak bench, ``rwl_lead_ns``

@@ -59,7 +59,7 @@ SIZE = {
     "switch": (0.42, 0.15),        # Xswitch, Xswitchb
     "hold": (2.3, 2.3),            # Xhold, Xholdb
     "tail": (4.0, 0.2, 2),         # Xtail, a finger each side of the input pair
-    "input": (64.0, 0.5, 16),       # Xinput, Xinputb (even parts)
+    "input": (32.0, 0.5, 8),       # Xinput, Xinputb (even parts)
     "latchp": (9.2, 1.0),          # Xlatchp, Xlatchpb
     "latchn": (4.6, 0.5),          # Xlatchn, Xlatchnb
     "reset": (0.84, 0.15),         # Xresetx(b), Xresetclear, Xresetset; Xresettail in 2 parts

@@ -19,21 +19,23 @@ sections 2 and 3. Everything is transistor-level SPICE for ngspice 45.
    VDD ──► hesfuse_vppsw ── VPP ──┼──► hesfuse_pddrv x8 ─ PD/PDB ┤
             │ FSHI (pin)          │                              ▼
             ▼                     │                   hesfuse_array (1 x 8 pairs)
- RD, PGM, MRG, DIN, A[2:0],       │                   fuse, MP (program), MR (read)
- SAENb ──► hesfuse_ctrl ── SEL ───┘                              │ BL/BLB x8
-            │  RWL, PRE, LDENB, BYPT/BYPC, SAEB                  ▼
-            │                                hesfuse_colpair x4 (load + sa, two columns)
- IBIAS ──► hesfuse_bias ── VBP, BRDY ──►      loads, 10 kohm references, StrongARM
+ RD, PGM, A[2:0] ──► hesfuse_dec ─┘ SEL x8            fuse, MP (program), MR (read)
+ RD, MRG, DIN,                                                   │ BL/BLB x8
+ SAENb ──► hesfuse_ctrl ── RWL, PRE, LDENB, BYPT/BYPC            ▼
+            │              SATRACK, SARESET, SADRAIN ──► hesfuse_colpair x4 (drawn)
+ IBIAS ──► hesfuse_bias ── VBP, LRDY, BRDY ──►        loads, 10 kohm references, StrongARM
                                                                  │
                                                                  ▼ DOUT[7:0]
 ```
 
-A read precharges the bit lines to VSS, turns the loads on while PRE holds, and releases
-PRE once the bias is ready (BRDY). SL and SLB then settle at 10 uA times each side's path.
-SAENb falls, the sense amplifiers sample through isolation switches and fire, and the read
-ends with the loads off, PRE on and RWL falling. In a margin read (MRG) a 10 kohm
-res_high_po reference is put in series with the side that must stay intact, so a blown
-fuse must exceed it to read right.
+A read starts the bias with a short boost. At the end of the boost (LRDY) the loads turn
+on into the bit lines that PRE still holds at VSS, and once the bias is ready (BRDY) PRE
+lets go. SL and SLB then settle at 10 uA times each side's path. When SAENb falls,
+``hesfuse_ctrl`` opens the isolation switches of all eight amplifiers (SATRACK), fires
+their tails (SARESET) and releases their drains (SADRAIN), each edge waiting for the one
+before. The read ends with the loads off, PRE on and RWL falling. In a margin read (MRG) a
+10 kohm res_high_po reference is put in series with the side that must stay intact, so a
+blown fuse must exceed it to read right.
 
 ## Ports
 
@@ -50,8 +52,15 @@ fuse must exceed it to read right.
 | DOUT[7:0] | output | read data, held until the next SAENb fall |
 | FSHI | output | FSOURCE is above VDD: reads are blocked; a sequencer must see it low before a verify read |
 
-Datasheet timing (benches/hesfuse_timing.inc): SAENb falls 105 ns after RD rises and RD
-is 150 ns wide. The 105 ns is 1.2 times the shortest working t_SAE at the worst corner.
+Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
+
+| Parameter | Value | Rule |
+|---|---|---|
+| t_SAE | 90 ns | SAENb falls this long after RD rises; at least 1.2 times the shortest working t_SAE at the worst corner |
+| t_RD | 135 ns | RD high; SAENb rises with RD's fall |
+| t_RD,low | 100 ns | RD low between reads |
+| t_mode,setup | 10 ns | MRG and DIN steady before RD rises |
+| t_mode,hold | 0 ns | MRG and DIN steady after RD falls; RWL is below 0.5 V before that |
 
 ## Results
 
