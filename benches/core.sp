@@ -15,12 +15,13 @@ hesfuse core bench: both columns of hesfuse_colpair read through fuse cells
 * must then read DIN, and one of 6 kohm must not.
 *
 * The lines come from ideal sources through 1 kohm with 1 ns edges, in the order of
-* hesfuse_ctrl: the read word line rises and the bypass opens at the start of a read, PRE
-* and LDENB fall together 5 ns later (bias ready), and t_sae after the start TRACK falls,
-* RESET 0.3 ns later and DRAINRESET 0.3 ns after that. Half a nanosecond after TRACK the
-* loads, PRE and the word line return, the bypass closes once the word line is low, and
-* the amplifier lines return as RD would fall, t_rd after the start: RESET and DRAINRESET,
-* then TRACK. A read takes t_rd + t_rd_low. VBP comes from a PMOS diode fed with 10 uA, as from hesfuse_bias.
+* hesfuse_ctrl: the read word line rises and the bypass opens at the start of a read,
+* LDENB falls 5 ns later (end of the bias boost) and PRE 8 ns after that (bias ready).
+* t_sae after the start TRACK falls, RESET 0.3 ns later and DRAINRESET 0.3 ns after that.
+* Half a nanosecond after TRACK the loads, PRE and the word line return, and the bypass
+* closes once the word line is low. The amplifier lines return as RD would fall, t_rd after
+* the start: RESET and DRAINRESET, then TRACK. A read takes t_rd + t_rd_low. VBP comes
+* from a PMOS diode fed with 10 uA, as from hesfuse_bias.
 *
 * No latch starts at a set value and no inner node is probed, so the bench also holds
 * for an extracted layout with a fault in it: an amplifier that does not fire keeps its
@@ -32,7 +33,7 @@ hesfuse core bench: both columns of hesfuse_colpair read through fuse cells
 .include ../models/hesfuse_fuse.spice
 
 .param r_intact = 100 r_normal = 2.5k r_pass = 16k r_reject = 6k
-.param t_first = 5n t_read = {t_rd + t_rd_low} t_load = 5n t_back = {t_rd}
+.param t_first = 5n t_read = {t_rd + t_rd_low} t_load = 5n t_pre = 13n t_back = {t_rd}
 .csparam t_stop = {t_first + 6*t_read} first = {t_first} period = {t_read} supply = {vdd}
 
 Vvdd VDD 0 {vdd}
@@ -44,7 +45,7 @@ Ibias VBP 0 10u
 
 * lines that repeat every read: PRE and LDENB low while the loads run, then the
 * amplifier: TRACK, RESET and DRAINRESET fall at t_sae and return at t_back
-Vpre pre_drv 0 PWL(0 {vdd} {t_first+t_load} {vdd} {t_first+t_load+1n} 0
+Vpre pre_drv 0 PWL(0 {vdd} {t_first+t_pre} {vdd} {t_first+t_pre+1n} 0
 + {t_first+t_sae+0.5n} 0 {t_first+t_sae+1.5n} {vdd} {t_read} {vdd}) r=0
 Vldenb ldenb_drv 0 PWL(0 {vdd} {t_first+t_load} {vdd} {t_first+t_load+1n} 0
 + {t_first+t_sae+0.5n} 0 {t_first+t_sae+1.5n} {vdd} {t_read} {vdd}) r=0
