@@ -5,8 +5,9 @@ Bias, control, loads, sense amplifiers and the fuse row read at the datasheet ti
 Each read sets all eight bits to their own search point, so one run searches every bit
 at once by log bisection. The fuse starting resistance is a source inside the fuse
 model and MRG and DIN are bench sources, all altered between reads, so the netlist is
-parsed once a run. Every read goes to trip_records.txt, which measure/trip.py turns
-into the trip figures.
+parsed once a run. Every read goes to trip_records.txt, with DOUT and the difference of
+the StrongARM outputs, which measure/trip.py turns into the trip figures. A read whose
+amplifier has not decided when RD falls counts as wrong, whatever DOUT still holds.
 
 The first read has both fuses of every bit at the twin's 100 ohm. An amplifier that
 reads 1 there trips above 100 ohm only for a blown complement fuse, and one that reads
@@ -43,8 +44,11 @@ def bisection(name, reads, low, high, alters):
         "  let half = v(vdd)[last]/2",
     ]
     lines += [f"  let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
-    lines += ["  set plotname = $curplot", "  setplot const", "  let dout = vector(8)"]
+    lines += [f"  let decided{bit} = abs({set_clear(bit)})" for bit in range(8)]
+    lines += ["  set plotname = $curplot", "  setplot const", "  let dout = vector(8)",
+              "  let decided = vector(8)"]
     lines += [f"  let dout[{bit}] = {{$plotname}}.dout{bit}" for bit in range(8)]
+    lines += [f"  let decided[{bit}] = {{$plotname}}.decided{bit}" for bit in range(8)]
     lines += [
         "  let half = {$plotname}.half",
         "  destroy $plotname",
@@ -53,18 +57,26 @@ def bisection(name, reads, low, high, alters):
         "    let ohm = point[bit]",
         "    let value = dout[bit]",
         "    let side = pol[bit]",
-        f"    echo \"read {name} $&bit $&side $&ohm $&value\" >> $records",
+        "    let split = decided[bit]",
+        f"    echo \"read {name} $&bit $&side $&ohm $&value $&split\" >> $records",
         "    let bit = bit + 1",
         "  end",
         "  * a right read moves the upper end down, a wrong one the lower end up",
         "  let reads_one = pos(dout - half)",
-        "  let right = pol*reads_one + (1 - pol)*(1 - reads_one)",
+        "  let right = (pol*reads_one + (1 - pol)*(1 - reads_one))*pos(decided - half)",
         "  let high = right*point + (1 - right)*high",
         "  let low = right*low + (1 - right)*point",
         "  let step = step + 1",
         "end",
     ]
     return lines
+
+
+def set_clear(bit):
+    """The StrongARM outputs' difference of one bit at the read's last point."""
+    pair, side = divmod(bit, 2)
+    node = f"xcp{pair}.xsa{'ab'[side]}"
+    return f"v({node}_set)[last] - v({node}_clear)[last]"
 
 
 def fuse_alters(true_ohm, complement_ohm):
@@ -111,7 +123,7 @@ def main():
         "set num_threads=1",
         "set records = trip_records.txt",
         f"let r_twin = {R_TWIN}",
-        "echo \"hesfuse_trip_records 3\" > $records",
+        "echo \"hesfuse_trip_records 4\" > $records",
         "",
         "* balanced read",
     ]

@@ -31,7 +31,7 @@ Vdin din_drv 0 0
 set num_threads=1
 set records = trip_records.txt
 let r_twin = 100
-echo "hesfuse_trip_records 3" > $records
+echo "hesfuse_trip_records 4" > $records
 
 * balanced read
 let ohm = r_twin
@@ -164,9 +164,18 @@ while step < 6
   let dout5 = v(dout5)[last]
   let dout6 = v(dout6)[last]
   let dout7 = v(dout7)[last]
+  let decided0 = abs(v(xcp0.xsaa_set)[last] - v(xcp0.xsaa_clear)[last])
+  let decided1 = abs(v(xcp0.xsab_set)[last] - v(xcp0.xsab_clear)[last])
+  let decided2 = abs(v(xcp1.xsaa_set)[last] - v(xcp1.xsaa_clear)[last])
+  let decided3 = abs(v(xcp1.xsab_set)[last] - v(xcp1.xsab_clear)[last])
+  let decided4 = abs(v(xcp2.xsaa_set)[last] - v(xcp2.xsaa_clear)[last])
+  let decided5 = abs(v(xcp2.xsab_set)[last] - v(xcp2.xsab_clear)[last])
+  let decided6 = abs(v(xcp3.xsaa_set)[last] - v(xcp3.xsaa_clear)[last])
+  let decided7 = abs(v(xcp3.xsab_set)[last] - v(xcp3.xsab_clear)[last])
   set plotname = $curplot
   setplot const
   let dout = vector(8)
+  let decided = vector(8)
   let dout[0] = {$plotname}.dout0
   let dout[1] = {$plotname}.dout1
   let dout[2] = {$plotname}.dout2
@@ -175,6 +184,14 @@ while step < 6
   let dout[5] = {$plotname}.dout5
   let dout[6] = {$plotname}.dout6
   let dout[7] = {$plotname}.dout7
+  let decided[0] = {$plotname}.decided0
+  let decided[1] = {$plotname}.decided1
+  let decided[2] = {$plotname}.decided2
+  let decided[3] = {$plotname}.decided3
+  let decided[4] = {$plotname}.decided4
+  let decided[5] = {$plotname}.decided5
+  let decided[6] = {$plotname}.decided6
+  let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
   destroy $plotname
   let bit = 0
@@ -182,12 +199,13 @@ while step < 6
     let ohm = point[bit]
     let value = dout[bit]
     let side = pol[bit]
-    echo "read normal $&bit $&side $&ohm $&value" >> $records
+    let split = decided[bit]
+    echo "read normal $&bit $&side $&ohm $&value $&split" >> $records
     let bit = bit + 1
   end
   * a right read moves the upper end down, a wrong one the lower end up
   let reads_one = pos(dout - half)
-  let right = pol*reads_one + (1 - pol)*(1 - reads_one)
+  let right = (pol*reads_one + (1 - pol)*(1 - reads_one))*pos(decided - half)
   let high = right*point + (1 - right)*high
   let low = right*low + (1 - right)*point
   let step = step + 1
@@ -248,9 +266,18 @@ while step < 5
   let dout5 = v(dout5)[last]
   let dout6 = v(dout6)[last]
   let dout7 = v(dout7)[last]
+  let decided0 = abs(v(xcp0.xsaa_set)[last] - v(xcp0.xsaa_clear)[last])
+  let decided1 = abs(v(xcp0.xsab_set)[last] - v(xcp0.xsab_clear)[last])
+  let decided2 = abs(v(xcp1.xsaa_set)[last] - v(xcp1.xsaa_clear)[last])
+  let decided3 = abs(v(xcp1.xsab_set)[last] - v(xcp1.xsab_clear)[last])
+  let decided4 = abs(v(xcp2.xsaa_set)[last] - v(xcp2.xsaa_clear)[last])
+  let decided5 = abs(v(xcp2.xsab_set)[last] - v(xcp2.xsab_clear)[last])
+  let decided6 = abs(v(xcp3.xsaa_set)[last] - v(xcp3.xsaa_clear)[last])
+  let decided7 = abs(v(xcp3.xsab_set)[last] - v(xcp3.xsab_clear)[last])
   set plotname = $curplot
   setplot const
   let dout = vector(8)
+  let decided = vector(8)
   let dout[0] = {$plotname}.dout0
   let dout[1] = {$plotname}.dout1
   let dout[2] = {$plotname}.dout2
@@ -259,6 +286,14 @@ while step < 5
   let dout[5] = {$plotname}.dout5
   let dout[6] = {$plotname}.dout6
   let dout[7] = {$plotname}.dout7
+  let decided[0] = {$plotname}.decided0
+  let decided[1] = {$plotname}.decided1
+  let decided[2] = {$plotname}.decided2
+  let decided[3] = {$plotname}.decided3
+  let decided[4] = {$plotname}.decided4
+  let decided[5] = {$plotname}.decided5
+  let decided[6] = {$plotname}.decided6
+  let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
   destroy $plotname
   let bit = 0
@@ -266,12 +301,13 @@ while step < 5
     let ohm = point[bit]
     let value = dout[bit]
     let side = pol[bit]
-    echo "read margin_1 $&bit $&side $&ohm $&value" >> $records
+    let split = decided[bit]
+    echo "read margin_1 $&bit $&side $&ohm $&value $&split" >> $records
     let bit = bit + 1
   end
   * a right read moves the upper end down, a wrong one the lower end up
   let reads_one = pos(dout - half)
-  let right = pol*reads_one + (1 - pol)*(1 - reads_one)
+  let right = (pol*reads_one + (1 - pol)*(1 - reads_one))*pos(decided - half)
   let high = right*point + (1 - right)*high
   let low = right*low + (1 - right)*point
   let step = step + 1
@@ -332,9 +368,18 @@ while step < 5
   let dout5 = v(dout5)[last]
   let dout6 = v(dout6)[last]
   let dout7 = v(dout7)[last]
+  let decided0 = abs(v(xcp0.xsaa_set)[last] - v(xcp0.xsaa_clear)[last])
+  let decided1 = abs(v(xcp0.xsab_set)[last] - v(xcp0.xsab_clear)[last])
+  let decided2 = abs(v(xcp1.xsaa_set)[last] - v(xcp1.xsaa_clear)[last])
+  let decided3 = abs(v(xcp1.xsab_set)[last] - v(xcp1.xsab_clear)[last])
+  let decided4 = abs(v(xcp2.xsaa_set)[last] - v(xcp2.xsaa_clear)[last])
+  let decided5 = abs(v(xcp2.xsab_set)[last] - v(xcp2.xsab_clear)[last])
+  let decided6 = abs(v(xcp3.xsaa_set)[last] - v(xcp3.xsaa_clear)[last])
+  let decided7 = abs(v(xcp3.xsab_set)[last] - v(xcp3.xsab_clear)[last])
   set plotname = $curplot
   setplot const
   let dout = vector(8)
+  let decided = vector(8)
   let dout[0] = {$plotname}.dout0
   let dout[1] = {$plotname}.dout1
   let dout[2] = {$plotname}.dout2
@@ -343,6 +388,14 @@ while step < 5
   let dout[5] = {$plotname}.dout5
   let dout[6] = {$plotname}.dout6
   let dout[7] = {$plotname}.dout7
+  let decided[0] = {$plotname}.decided0
+  let decided[1] = {$plotname}.decided1
+  let decided[2] = {$plotname}.decided2
+  let decided[3] = {$plotname}.decided3
+  let decided[4] = {$plotname}.decided4
+  let decided[5] = {$plotname}.decided5
+  let decided[6] = {$plotname}.decided6
+  let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
   destroy $plotname
   let bit = 0
@@ -350,12 +403,13 @@ while step < 5
     let ohm = point[bit]
     let value = dout[bit]
     let side = pol[bit]
-    echo "read margin_0 $&bit $&side $&ohm $&value" >> $records
+    let split = decided[bit]
+    echo "read margin_0 $&bit $&side $&ohm $&value $&split" >> $records
     let bit = bit + 1
   end
   * a right read moves the upper end down, a wrong one the lower end up
   let reads_one = pos(dout - half)
-  let right = pol*reads_one + (1 - pol)*(1 - reads_one)
+  let right = (pol*reads_one + (1 - pol)*(1 - reads_one))*pos(decided - half)
   let high = right*point + (1 - right)*high
   let low = right*low + (1 - right)*point
   let step = step + 1

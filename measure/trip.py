@@ -10,7 +10,9 @@ highest margin trip, the lower end for the lowest margin trip.
 
 The normal search takes each bit on one polarity only, the one that its balanced read
 (both fuses at the twin's resistance) reads wrong, because the other polarity then
-trips below the twin. A bit searched on the other polarity is an error.
+trips below the twin. A bit searched on the other polarity is an error. A read whose
+StrongARM outputs differ by less than half VDD when the read ends has not decided, and
+counts as wrong whatever DOUT still holds.
 """
 
 import argparse
@@ -28,7 +30,7 @@ class RecordError(Exception):
 
 
 def read_records(path):
-    """Parse a record file into {search: (polarities, bits, ohms, douts, range)}, with the
+    """Parse a record file into {search: (polarities, bits, ohms, douts, splits, range)}, with the
     latch start value under "start" and the balanced read's DOUT of each bit under
     "balance"."""
     if not os.path.isfile(path):
@@ -62,16 +64,16 @@ def read_records(path):
                     low, high = float(words[3]), float(words[4])
                     if name not in SEARCHES or reads < 1 or not 0 < low < high:
                         raise ValueError(line)
-                    searches[name] = ([], [], [], [])
+                    searches[name] = ([], [], [], [], [])
                     expected_reads[name] = reads
                     ranges[name] = (low, high)
                 elif words[0] == "read":
                     name, bit, polarity = words[1], int(words[2]), int(words[3])
-                    ohm, dout = float(words[4]), float(words[5])
+                    ohm, dout, split = float(words[4]), float(words[5]), float(words[6])
                     if (name not in searches or not 0 <= bit < 8 or polarity not in (0, 1)
-                            or not ohm > 0 or not math.isfinite(dout)):
+                            or not ohm > 0 or not math.isfinite(dout) or not math.isfinite(split)):
                         raise ValueError(line)
-                    for column, value in zip(searches[name], (polarity, bit, ohm, dout)):
+                    for column, value in zip(searches[name], (polarity, bit, ohm, dout, split)):
                         column.append(value)
                 elif words[0] == "end":
                     ended = True
@@ -81,8 +83,8 @@ def read_records(path):
                 raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'")
             if ended:
                 break
-    if header != 3:
-        raise RecordError(f"{path}: no 'hesfuse_trip_records 3' header")
+    if header != 4:
+        raise RecordError(f"{path}: no 'hesfuse_trip_records 4' header")
     if not ended:
         raise RecordError(f"{path}: truncated, no 'end' line")
     if start is None:
@@ -94,7 +96,7 @@ def read_records(path):
     if missing:
         raise RecordError(f"{path}: searches missing: {' '.join(missing)}")
     result = {"start": start, "balance": balance}
-    for name, (polarities, bits, ohms, douts) in searches.items():
+    for name, (polarities, bits, ohms, douts, splits) in searches.items():
         bits = np.array(bits, dtype=int)
         for bit in range(8):
             count = int(np.sum(bits == bit))
@@ -102,7 +104,7 @@ def read_records(path):
                 raise RecordError(f"{path}: {name} bit {bit} has {count} reads,"
                                   f" expected {expected_reads[name]}")
         result[name] = (np.array(polarities, dtype=int), bits, np.array(ohms), np.array(douts),
-                        ranges[name])
+                        np.array(splits), ranges[name])
     return result
 
 
@@ -121,8 +123,8 @@ def trips(records, vdd):
     """Per-search arrays of eight (lower, upper) brackets, in ohms."""
     table = {}
     for name in SEARCHES:
-        polarities, bits, ohms, douts, (low, _) = records[name]
-        right = (douts > vdd / 2) == (polarities == 1)
+        polarities, bits, ohms, douts, splits, (low, _) = records[name]
+        right = ((douts > vdd / 2) == (polarities == 1)) & (np.abs(splits) > vdd / 2)
         values = []
         for bit in range(8):
             mine = bits == bit

@@ -72,6 +72,12 @@ def test_factor_of_two_in_resistance_is_seen():
         assert not math.isclose(doubled[key], plain[key], rel_tol=0.2)
 
 
+def test_undecided_reads_are_wrong_whatever_dout_holds():
+    # margin_0 wants DOUT = 0, which an amplifier that never decides leaves in place
+    with pytest.raises(trip.RecordError, match="margin_0 bit 2: no right read"):
+        extract("trip_undecided.rec")
+
+
 def test_normal_search_on_the_other_polarity_fails():
     with pytest.raises(trip.RecordError, match="normal bit 3: searched on polarity"):
         extract("trip_wrong_polarity.rec")

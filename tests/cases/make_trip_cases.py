@@ -39,8 +39,8 @@ def search(trip, reads, low, high):
     return points
 
 
-def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=()):
-    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 3", "start 0"]
+def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=(), undecided=()):
+    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 4", "start 0"]
     # a bit whose normal search is polarity 1 reads 0 with balanced fuses
     out += [f"balance {bit} {(1 - NORMAL_POLARITY[bit]) * VDD:.4f}" for bit in order]
     for name, values in known.items():
@@ -55,8 +55,12 @@ def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=()):
                 one = right if polarity == 1 else not right
                 if name in invert:
                     one = not one
+                # an amplifier that never decides leaves DOUT at the latch's start, 0
+                split = VDD
+                if (name, bit) in undecided:
+                    one, split = False, 0.0
                 out.append(f"read {name} {bit} {polarity} {ohm * scale:.3f}"
-                           f" {VDD if one else 0.0:.4f}")
+                           f" {VDD if one else 0.0:.4f} {split:.4f}")
     if end:
         out.append("end")
     return out
@@ -74,11 +78,12 @@ def main():
     write("trip_swapped.rec", lines(KNOWN, invert=("margin_0",)))
     write("trip_wrong_polarity.rec", lines(KNOWN, misled=(3,)))
     write("trip_edges.rec", lines(EDGES))
+    write("trip_undecided.rec", lines(KNOWN, undecided=(("margin_0", 2),)))
     full = lines(KNOWN)
     write("trip_truncated.rec", full[: len(full) // 2])
     write("trip_short_bit.rec", [line for line in full if line != full[20]])
     garbled = list(full)
-    garbled[30] = "read normal 3 1 l0k 1.8"
+    garbled[30] = "read normal 3 1 l0k 1.8 1.8"
     write("trip_garbled.rec", garbled)
 
 
