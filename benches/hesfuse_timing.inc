@@ -8,6 +8,6 @@
 .param t_rd_low = 100n
 * MRG and DIN: steady from t_mode_setup before RD rises until t_mode_hold after RD
 * falls. The real bound is the read word line: the bypasses follow MRG and DIN while
-* RWL is up, and RWL is below 0.5 V before RD falls at every corner (fusepeak bench).
+* RWL is up, and at ss, 105 C RWL is still above 0.5 V for 3 ns after RD falls.
 .param t_mode_setup = 10n
-.param t_mode_hold = 0n
+.param t_mode_hold = 10n

@@ -62,8 +62,8 @@ Vse saenb_drv 0 PWL(
 + {1.324e-05+t_rd+1n} {vdd} {1.388e-05+t_sae} {vdd} {1.388e-05+t_sae+1n} 0 {1.388e-05+t_rd} 0
 + {1.388e-05+t_rd+1n} {vdd})
 Vmrg mrg_drv 0 PWL(
-+ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.267e-05 {vdd}
-+ 1.2671e-05 0 1.2905e-05 0 1.2906e-05 {vdd} 1.3865e-05 {vdd}
++ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.268e-05 {vdd}
++ 1.2681e-05 0 1.2915e-05 0 1.2916e-05 {vdd} 1.3865e-05 {vdd}
 + 1.3866e-05 0)
 Vpgm pgm_drv 0 PWL(
 + 0 0 6e-07 0 6.01e-07 {vdd} 9e-07 {vdd}
@@ -77,16 +77,16 @@ Vpgm pgm_drv 0 PWL(
 + 1.1891e-05 0 1.3885e-05 0 1.3886e-05 {vdd} {1.388e-05+t_rd-10n} {vdd}
 + {1.388e-05+t_rd-9n} 0)
 Vdin din_drv 0 PWL(
-+ 0 0 2e-07 0 2.01e-07 {vdd} 1.445e-06 {vdd}
-+ 1.446e-06 0 2.87e-06 0 2.871e-06 {vdd} 3.015e-06 {vdd}
-+ 3.016e-06 0 3.34e-06 0 3.341e-06 {vdd} 4.585e-06 {vdd}
-+ 4.586e-06 0 6.01e-06 0 6.011e-06 {vdd} 6.155e-06 {vdd}
-+ 6.156e-06 0 7.58e-06 0 7.581e-06 {vdd} 7.725e-06 {vdd}
-+ 7.726e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.295e-06 {vdd}
-+ 9.296e-06 0 1.072e-05 0 1.0721e-05 {vdd} 1.0865e-05 {vdd}
-+ 1.0866e-05 0 1.119e-05 0 1.1191e-05 {vdd} 1.2435e-05 {vdd}
-+ 1.2436e-05 0 1.2905e-05 0 1.2906e-05 {vdd} 1.314e-05 {vdd}
-+ 1.3141e-05 0)
++ 0 0 2e-07 0 2.01e-07 {vdd} 1.455e-06 {vdd}
++ 1.456e-06 0 2.87e-06 0 2.871e-06 {vdd} 3.025e-06 {vdd}
++ 3.026e-06 0 3.34e-06 0 3.341e-06 {vdd} 4.595e-06 {vdd}
++ 4.596e-06 0 6.01e-06 0 6.011e-06 {vdd} 6.165e-06 {vdd}
++ 6.166e-06 0 7.58e-06 0 7.581e-06 {vdd} 7.735e-06 {vdd}
++ 7.736e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.305e-06 {vdd}
++ 9.306e-06 0 1.072e-05 0 1.0721e-05 {vdd} 1.0875e-05 {vdd}
++ 1.0876e-05 0 1.119e-05 0 1.1191e-05 {vdd} 1.2445e-05 {vdd}
++ 1.2446e-05 0 1.2915e-05 0 1.2916e-05 {vdd} 1.315e-05 {vdd}
++ 1.3151e-05 0)
 Va0 a0_drv 0 PWL(
 + 0 0 1.77e-06 0 1.771e-06 {vdd} 3.34e-06 {vdd}
 + 3.341e-06 0 4.91e-06 0 4.911e-06 {vdd} 6.48e-06 {vdd}

@@ -60,7 +60,7 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 | t_RD | 135 ns | RD high; SAENb rises with RD's fall |
 | t_RD,low | 100 ns | RD low between reads |
 | t_mode,setup | 10 ns | MRG and DIN steady before RD rises |
-| t_mode,hold | 0 ns | MRG and DIN steady after RD falls; RWL is below 0.5 V before that |
+| t_mode,hold | 10 ns | MRG and DIN steady after RD falls, while RWL falls below 0.5 V |
 
 ## Results
 
