@@ -65,6 +65,24 @@ margin trips of 9.5 kohm for DIN 1 against 11.3 to 12.2 kohm for DIN 0. The two 
 amplifier were not electrical mirror images (x 11.9 fF against xb 11.2 fF, SL 11.4 fF against
 SLB 10.9 fF).
 
+**Read word line still up after RD fell (fusepeak bench, ss at 105 C crossing, second release).** With a
+datasheet hold of 0 ns, MRG and DIN could change as RD fell, but at ss, 105 C RWL fell below
+0.5 V only 2.9 ns later, so a bypass could move with the read device on. The hold is now
+10 ns, and the row ``mode_hold_cover`` runs the case at ss and fs, 105 C.
+
+**Amplifiers still undecided as RD fell (trip bench on the extracted core, sf, second release).** In
+one of 16 samples at sf every bit's margin trip came out about 4 kohm lower for DIN 0 than
+for DIN 1 (5.70 against 12.64 kohm at the extremes), which took the margin trip's mean minus
+3 sigma to 5.74 kohm. Reads whose amplifier had not decided kept DOUT at the latch's start
+value, 0, and counted as right in every search that wanted 0. The trip bench now reads the
+StrongARM outputs as well and counts an undecided read as wrong (6.52 kohm on the same
+draw). What makes all eight amplifiers of that sample slow was not traced.
+
+**Input pair of 32 um2 (access and power benches, extracted core, second release).** The offset
+study proposed 32 um2 a device. It took the read energy at tt to 39.0 pJ against the locked
+40 and the shortest working t_SAE at ss, 105 C to 77.0 ns, past the 75 ns that the 90 ns
+datasheet t_SAE allows. At 16 um2 these are 36.2 pJ and 71.8 ns.
+
 Program path
 ------------
 

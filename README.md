@@ -9,7 +9,9 @@ line, so a partly healed fuse still reads right.
 The design follows the differential paired cell, dual-port cell, VPP switch, PD driver and
 precharge-to-VSS scheme of Jang et al., "Design of an 8 bit differential paired eFuse OTP
 memory IP reducing sensing resistance", Journal of Central South University 19 (2012),
-sections 2 and 3. Everything is transistor-level SPICE for ngspice 45.
+sections 2 and 3. Everything is transistor-level SPICE for ngspice 45. The core of loads,
+references and sense amplifiers (hesfuse_colpair) is drawn by a klayout.db script, checked
+with Magic and netgen, and simulated from its extraction in every bench.
 
 ## Block diagram
 
@@ -111,16 +113,19 @@ Rows that are not met, and parts that are not built yet, are listed in signoff/p
 
 ## Building and testing
 
-The project needs ngspice 45, Python 3 with numpy and pytest, the sky130A PDK under
-$PDK_ROOT, and the `signoff` command, which is the project's sign-off. Only SIGNOFF PASS,
+The project needs ngspice 45, Python 3 with numpy and pytest, a Python with KLayout's
+module ($PYTHON_EXE), Magic and netgen, the sky130A PDK under $PDK_ROOT, and the `signoff`
+command, which is the project's sign-off. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make macro` | programs 0xA5 bit by bit and reads it back at the typical corner, printing the bytes |
-| `make test` | the test command that CI runs: pytest, then `signoff run signoff/hesfuse.toml` whole |
+| `make test` | the test command that CI runs: pytest, then the drawn core's layout and `signoff run` whole on signoff/hesfuse_core.toml and on signoff/hesfuse.toml |
+| `make layout` | draws build/gds/hesfuse_colpair.gds with layout/hesfuse_colpair.py ($PYTHON_EXE, which has KLayout's module) |
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
+| `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
 
 ## Layout of the repository
@@ -129,8 +134,9 @@ failed is on the pending list.
 |---|---|
 | cells/ | one subcircuit a file, sizes with their reasons |
 | models/ | the fuse bench model (the kit has no fuse device) |
-| benches/ | ngspice decks, the harness and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them |
+| layout/ | the klayout.db script that draws hesfuse_colpair |
+| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
 | measure/ | the trip extractor |
-| tests/ | pytest tests, their cases and the planted fault |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design failures |
+| tests/ | pytest tests, their cases and the planted faults |
+| signoff/ | the two sign-off configurations, their locked limits and the pending list |
+| doc/ | the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
