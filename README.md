@@ -66,50 +66,53 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 
 ## Results
 
-All figures are from schematic simulations (transistors, estimated wire loads, the fuse
-bench model) in ngspice 45; nothing is extracted yet and the model is not built. Every
-figure is from run C, the whole `signoff run` that `.ci/run` made on a clean clone of
-commit 6eee31a on 2026-12-23 (10:44 to 11:29 UTC, 2646 s on 8 cores), which ended SIGNOFF
-OPEN. Each value is the worst over the corners and temperatures that the row names; a CI
-run writes every row at every corner to build/signoff/hesfuse/spec/table.md.
+Every figure below is from run D, the whole `.ci/run` on a clean clone of commit 482e773
+(2026-12-23, 19:30 to 19:55 UTC, 1,475 s on 8 cores, 10,890 CPU-s), which ended SIGNOFF
+PASS for hesfuse_core and SIGNOFF OPEN for hesfuse. The blocks are simulated at transistor level in ngspice 45, the drawn
+hesfuse_colpair from its extraction (capacitance only) and the other blocks from their
+schematics with estimated wire loads, with the fuse bench model. The model is not built.
+Each value is the worst over the corners and temperatures that the row names; a CI run
+writes every row at every corner to build/signoff/hesfuse/spec/table.md.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run C, schematic |
-| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.18 kohm | ff | run C, schematic |
-| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 2.41 kohm | ff, 16 samples | run C, schematic |
-| trip_margin_low (nominal) | at least 6 kohm | 8.05 kohm | sf | run C, schematic |
-| trip_margin_high (nominal) | at most 16 kohm | 11.71 kohm | fs | run C, schematic |
-| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.87 kohm | sf, 16 samples | run C, schematic |
-| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.38 kohm | fs, 16 samples | run C, schematic |
-| access_time | at most 250 ns | 89.7 ns | fs, -40 C | run C, schematic |
-| read_peak_fuse_current | at most 20 uA | 14.6 uA | ff, 105 C | run C, schematic |
-| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run C, schematic |
-| program_unselected_current | at most 10 uA | 0.90 uA | ff, -40 C | run C, schematic |
-| standby_current | at most 100 nA | 8.65 nA | tt | run C, schematic |
-| standby_current_stretch | at most 10 nA | 8.65 nA | tt | run C, schematic |
-| read_energy | at most 40 pJ | 38.2 pJ | tt | run C, schematic |
-| startup_fuse_current | at most 10 uA | 1.0 uA | tt, -40 C | run C, schematic |
-| startup_vpp | at most 50 mV | 0.51 mV | sf, 105 C | run C, schematic |
-| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 2.41 kohm (not met) | ff, 16 samples | run C, schematic |
+| core_read (core.errors, hesfuse_core) | 0 | 0 | tt, ss, ff, sf, fs | run D, extracted core |
+| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run D, extracted core |
+| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.31 kohm | sf | run D, extracted core |
+| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 1.28 kohm | ff, 16 samples | run D, extracted core |
+| trip_margin_low (nominal) | at least 6 kohm | 7.90 kohm | sf | run D, extracted core |
+| trip_margin_high (nominal) | at most 16 kohm | 11.76 kohm | fs | run D, extracted core |
+| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.52 kohm | sf, 16 samples | run D, extracted core |
+| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.57 kohm | fs, 16 samples | run D, extracted core |
+| access_time | at most 250 ns | 85.7 ns | sf, -40 C | run D, extracted core |
+| sense_edge (shortest working t_SAE) | at most 75 ns | 71.8 ns | ss and fs, 105 C | run D, extracted core |
+| read_peak_fuse_current | at most 20 uA | 14.4 uA | ff, 105 C | run D, extracted core |
+| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run D, schematic |
+| program_unselected_current | at most 10 uA | 1.02 uA | ff, -40 C | run D, schematic |
+| standby_current | at most 100 nA | 7.28 nA | tt | run D, extracted core |
+| standby_current_stretch | at most 10 nA | 7.28 nA | tt | run D, extracted core |
+| read_energy | at most 40 pJ | 36.2 pJ | tt | run D, extracted core |
+| startup_fuse_current | at most 10 uA | 0.83 uA | ff, -40 C | run D, extracted core |
+| startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run D, extracted core |
+| mode_hold_cover (RWL low to RD fall) | at least -10 ns | -2.4 ns | ss, 105 C | run D, read path with extracted core |
+| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.28 kohm | ff, 16 samples | run D, extracted core |
 | model_trip, sequencer rows | | not built | | signoff/pending |
 
-The rows above are judged only at the corners that the specification names. The benches
-also ran at the corners that no row locks (`signoff sim ... --corner` on commit 6eee31a,
-2026-12-23, schematic): the peak intact-fuse current of a read is 10.5 to 13.2 uA at tt, ss, sf
-and fs at -40 and 105 C; standby current is 3.6 nA at ss, 2.1 nA at sf, 783 nA at fs and
-2055 nA at ff (both 105 C, leakage of the core devices), and read energy 27 to 33 pJ at ss,
-sf and fs and 51 pJ at ff (1.98 V, 105 C). Those hot figures are for the datasheet, not
-limits.
+The drawn core is 66.7 x 77.2 um (5,149 um2) for two columns, DRC clean in the kit's
+KLayout deck and in Magic, and LVS-matched by netgen. Its plot is doc/hesfuse_colpair.png.
 
-The nominal normal trip is a difference of under 1 mV between the two sense lines (about
-65 ohm above the 100 ohm twin at 10 uA), which is within the simulator's tolerance: a trip
-run at tt with a 2 ns largest time step read every bit right down to the bottom of the
-search, 21 ohm (that run also altered MRG and DIN as sources, which alone left every trip
-figure at tt unchanged). The 3-sigma figures, set by the sense amplifiers' mismatch
-(about 16 mV at 1.7 kohm), are the ones that bound the design.
+The trip search keeps a resolution of 5.5% in the normal search and 3.7% in the margin
+searches, and every figure is the end of its last bracket on the side of the row's limit.
+The 3-sigma figures are set by mismatch in the sense amplifiers and, for the margin trip,
+in the load mirrors (doc/offset.rst). Targets tighter than the locked limits that are not
+met yet (margin trip 7 to 15 kohm at 3 sigma, read energy 32 pJ, the CI budget) are listed
+in signoff/pending with their figures.
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending.
+Of run D's 10,890 CPU-s the trip bench took about 8,430 (85 runs of about 99 s), the macro
+bench 1,160, the program bench 550, the access bench 420, fusepeak 300 and startup 190,
+summed from each run's start and end; pytest, the layout, the drawn core's configuration
+and the fault runs took the rest. That is above the 9,000 CPU-s that a 2-core CI machine
+needs (signoff/pending).
 
 ## Building and testing
 
