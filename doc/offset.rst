@@ -491,7 +491,7 @@ clear inverters are as proposed, and the drawn core follows them.
 
 The trip bench was then run on the extracted core with these cells, 16 samples of the
 default seed, with DOUT taken as RD falls and a read that has not decided by then counted
-as wrong:
+as wrong (the whole sign-off run on a clean clone of commit 482e773):
 
 .. list-table:: Trip bench, 16 samples, extracted core
    :header-rows: 1
@@ -503,13 +503,13 @@ as wrong:
      - 1.28 kohm
      - 1.21 kohm
    * - margin trip, mean - 3 sigma
-     - see the README
+     - 7.52 kohm
      - 6.52 kohm
    * - margin trip, mean + 3 sigma
-     - see the README
+     - 10.69 kohm
      - 12.09 kohm
 
-The ff run was made before undecided reads counted as wrong. The normal goal of 1.5 kohm
+The normal goal of 1.5 kohm
 is met at both corners. The margin goal of 7 kohm at sf is not, as the estimate above
 said. One sf sample (sample 11) reads every bit's margin trip some 4 kohm apart between
 DIN 1 and DIN 0, which points at an amplifier lean shared by all eight columns rather

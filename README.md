@@ -68,8 +68,8 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 
 Every figure below is from run D, the whole `.ci/run` on a clean clone of commit 482e773
 (2026-12-23, 19:30 to 19:55 UTC, 1,475 s on 8 cores, 10,890 CPU-s), which ended SIGNOFF
-PASS for hesfuse_core and SIGNOFF OPEN for hesfuse. The blocks are simulated at transistor level in ngspice 45, the drawn
-hesfuse_colpair from its extraction (capacitance only) and the other blocks from their
+PASS for hesfuse_core and SIGNOFF OPEN for hesfuse. The blocks are simulated at
+transistor level in ngspice 45, the drawn hesfuse_colpair from its extraction (capacitance only) and the other blocks from their
 schematics with estimated wire loads, with the fuse bench model. The model is not built.
 Each value is the worst over the corners and temperatures that the row names; a CI run
 writes every row at every corner to build/signoff/hesfuse/spec/table.md.
