@@ -19,9 +19,10 @@ import deck
 
 R_TWIN = 100
 # reads, lowest and highest resistance of each search
-# The last bracket is 5.5% wide in the normal search and 3.7% in a margin search. The
-# extractor reports the end of the bracket that lies on the side of the row's limit.
-NORMAL = (6, R_TWIN, 3000)
+# The last bracket is 5.0% wide in the normal search and 3.7% in a margin search. The
+# extractor reports the end of the bracket that lies on the side of the row's limit, and
+# a trip above a search's upper end fails the run.
+NORMAL = (6, 112, 2500)
 MARGIN = (5, 5500, 17500)
 # no time step over 4 ns while the sense lines settle
 STEP = "1n $&t_stop 0 4n"
@@ -79,6 +80,15 @@ def set_clear(bit):
     return f"v({node}_set)[last] - v({node}_clear)[last]"
 
 
+def decided(bit):
+    """Bench expression true once a bit's StrongARM has decided and DOUT has followed."""
+    pair, side = divmod(bit, 2)
+    node = f"xcp{pair}.xsa{'ab'[side]}"
+    split = f"(v({node}_set) - v({node}_clear))"
+    dout = f"(v(dout{bit}) - 0.5*v(vdd))"
+    return f"(abs{split} > 0.5*v(vdd)) && (abs{dout} > 0.4*v(vdd)) && ({split}*{dout} > 0)"
+
+
 def fuse_alters(true_ohm, complement_ohm):
     """Alter every bit's two fuses to the ohm vectors (or numbers) given."""
     lines = []
@@ -102,8 +112,10 @@ def main():
         "* KLU and device bypass take a quarter off each read with the same decisions",
         ".option klu bypass=1",
         ".param t_start = 5n",
-        "* DOUT is taken as RD falls: near its trip an amplifier at ss takes some 30 ns to decide",
-        ".csparam t_stop = {t_start + t_rd} supply = {vdd}",
+        "* DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an",
+        "* amplifier at ss takes some 30 ns to decide",
+        ".param t_stop = {t_start + t_rd}",
+        ".csparam t_stop = {t_stop} supply = {vdd}",
         "",
         "Vvdd VDD 0 {vdd}",
         "",
@@ -112,6 +124,14 @@ def main():
         "Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)",
         "Vmrg mrg_drv 0 0",
         "Vdin din_drv 0 0",
+    ]
+    lines += [
+        "",
+        "* A read stops once every amplifier has decided and DOUT has followed: a decided",
+        "* StrongARM and its SR latch hold until SAENb rises, after RD has fallen. The stop",
+        "* must not land on the read's last point, or the next read halts at its first.",
+        "Bdone done 0 V = ((time < t_stop - 1n) && " + " &&\n+ ".join(decided(bit) for bit in range(8))
+        + ") ? 1 : 0",
     ]
     lines += ["", "* output latches start at DOUT = 0"]
     for pair in range(4):
@@ -122,6 +142,7 @@ def main():
         ".control",
         "set num_threads=1",
         "set records = trip_records.txt",
+        "stop when v(done) > 0.5",
         f"let r_twin = {R_TWIN}",
         "echo \"hesfuse_trip_records 4\" > $records",
         "",

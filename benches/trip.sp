@@ -6,8 +6,10 @@ hesfuse trip bench: blown-fuse search of every bit on the read path
 * KLU and device bypass take a quarter off each read with the same decisions
 .option klu bypass=1
 .param t_start = 5n
-* DOUT is taken as RD falls: near its trip an amplifier at ss takes some 30 ns to decide
-.csparam t_stop = {t_start + t_rd} supply = {vdd}
+* DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an
+* amplifier at ss takes some 30 ns to decide
+.param t_stop = {t_start + t_rd}
+.csparam t_stop = {t_stop} supply = {vdd}
 
 Vvdd VDD 0 {vdd}
 
@@ -16,6 +18,18 @@ Vrd rd_drv 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})
 Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)
 Vmrg mrg_drv 0 0
 Vdin din_drv 0 0
+
+* A read stops once every amplifier has decided and DOUT has followed: a decided
+* StrongARM and its SR latch hold until SAENb rises, after RD has fallen. The stop
+* must not land on the read's last point, or the next read halts at its first.
+Bdone done 0 V = ((time < t_stop - 1n) && (abs(v(xcp0.xsaa_set) - v(xcp0.xsaa_clear)) > 0.5*v(vdd)) && (abs(v(dout0) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp0.xsaa_set) - v(xcp0.xsaa_clear))*(v(dout0) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp0.xsab_set) - v(xcp0.xsab_clear)) > 0.5*v(vdd)) && (abs(v(dout1) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp0.xsab_set) - v(xcp0.xsab_clear))*(v(dout1) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp1.xsaa_set) - v(xcp1.xsaa_clear)) > 0.5*v(vdd)) && (abs(v(dout2) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp1.xsaa_set) - v(xcp1.xsaa_clear))*(v(dout2) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp1.xsab_set) - v(xcp1.xsab_clear)) > 0.5*v(vdd)) && (abs(v(dout3) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp1.xsab_set) - v(xcp1.xsab_clear))*(v(dout3) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp2.xsaa_set) - v(xcp2.xsaa_clear)) > 0.5*v(vdd)) && (abs(v(dout4) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp2.xsaa_set) - v(xcp2.xsaa_clear))*(v(dout4) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp2.xsab_set) - v(xcp2.xsab_clear)) > 0.5*v(vdd)) && (abs(v(dout5) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp2.xsab_set) - v(xcp2.xsab_clear))*(v(dout5) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp3.xsaa_set) - v(xcp3.xsaa_clear)) > 0.5*v(vdd)) && (abs(v(dout6) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp3.xsaa_set) - v(xcp3.xsaa_clear))*(v(dout6) - 0.5*v(vdd)) > 0) &&
++ (abs(v(xcp3.xsab_set) - v(xcp3.xsab_clear)) > 0.5*v(vdd)) && (abs(v(dout7) - 0.5*v(vdd)) > 0.4*v(vdd)) && ((v(xcp3.xsab_set) - v(xcp3.xsab_clear))*(v(dout7) - 0.5*v(vdd)) > 0)) ? 1 : 0
 
 * output latches start at DOUT = 0
 .ic v(xcp0.xsaa_q)=0 v(xcp0.xsaa_qb)={vdd}
@@ -30,6 +44,7 @@ Vdin din_drv 0 0
 .control
 set num_threads=1
 set records = trip_records.txt
+stop when v(done) > 0.5
 let r_twin = 100
 echo "hesfuse_trip_records 4" > $records
 
@@ -115,9 +130,9 @@ let pol = {$plotname}.pol
 destroy $plotname
 
 * normal search, each bit on the polarity that trips above the twin
-echo "search normal 6 100 3000" >> $records
-let low = vector(8)*0 + 100
-let high = vector(8)*0 + 3000
+echo "search normal 6 112 2500" >> $records
+let low = vector(8)*0 + 112
+let high = vector(8)*0 + 2500
 let step = 0
 while step < 6
   let point = sqrt(low*high)
