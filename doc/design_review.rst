@@ -155,7 +155,7 @@ the drawn core, the model and the sequencer was read for faults between the part
        sigma near 5 mV, twice the input pair's share.
      - high
      - The offset was broken down by device group (``doc/offset.rst``). The latch PMOS was
-       the largest term, so the input pair is 32 um2, the latch PMOS 9.2 um2 and the set
+       the largest term, so the latch PMOS is 9.2 um2, the input pair 16 um2 and the set
        and clear inverters wider.
      - trip rows at every corner; ``make bias-range``
    * - 17

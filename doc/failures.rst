@@ -141,3 +141,16 @@ started where they put it.
 **Estimated wire loads in a drawn cell (LVS of hesfuse_colpair).** LVS refused the estimated
 capacitors in ``hesfuse_load`` and ``hesfuse_sa`` as ideal elements. They were removed, since the
 extraction now brings the wiring capacitance of the drawn core (449 fF).
+
+**Input pair in four fingers moved the offset (trip bench, extracted core, tt).** Drawing each
+input device as four 8 um fingers instead of eight 4 um ones takes 64 kit devices out of the read
+path, but the narrower pair put the hold and clear trunks over its outer units, so hold and holdb
+coupled differently to the tail and SARESET (1.71 against 1.59 fF to the tail). The nominal normal
+trip went from 0.19 to 0.36 kohm and the DIN = 1 margin trip down by one bracket, about 2 mV of
+systematic offset. The pair stays at eight fingers (``signoff sim``, nominal tt, 2026-12-23).
+
+**A read that stopped on its last point halted the next one (trip bench, ss).** The trip bench ends
+a read once every amplifier has decided (``stop when``). When that happened exactly at the last
+time point, ngspice kept the stop pending and halted the next read at its operating point, which
+left one-point vectors and a read of garbage. The stop now only fires more than 1 ns before the
+read's end, and the decisions at ss came out equal to those of reads that run to RD's fall.

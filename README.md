@@ -101,8 +101,9 @@ writes every row at every corner to build/signoff/hesfuse/spec/table.md.
 The drawn core is 66.7 x 77.2 um (5,149 um2) for two columns, DRC clean in the kit's
 KLayout deck and in Magic, and LVS-matched by netgen. Its plot is doc/hesfuse_colpair.png.
 
-The trip search keeps a resolution of 5.5% in the normal search and 3.7% in the margin
-searches, and every figure is the end of its last bracket on the side of the row's limit.
+The trip search keeps a resolution of 5.0% in the normal search (112 ohm to 2.5 kohm) and
+3.7% in the margin searches (5.5 to 17.5 kohm), and every figure is the end of its last
+bracket on the side of the row's limit. A trip outside its search fails the run.
 The 3-sigma figures are set by mismatch in the sense amplifiers and, for the margin trip,
 in the load mirrors (doc/offset.rst). Targets tighter than the locked limits that are not
 met yet (margin trip 7 to 15 kohm at 3 sigma, read energy 32 pJ, the CI budget) are listed
