@@ -26,6 +26,8 @@ NORMAL = (6, 112, 2500)
 MARGIN = (5, 5500, 17500)
 # no time step over 4 ns while the sense lines settle
 STEP = "1n $&t_stop 0 4n"
+# 1 where a read did not start from the idle state: bias off and the input switches closed
+BUSY = "pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])"
 
 
 def bisection(name, reads, low, high, alters):
@@ -43,6 +45,7 @@ def bisection(name, reads, low, high, alters):
         f"  tran {STEP}",
         "  let last = length(time) - 1",
         "  let half = v(vdd)[last]/2",
+        f"  let busy = {BUSY}",
     ]
     lines += [f"  let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
     lines += [f"  let decided{bit} = abs({set_clear(bit)})" for bit in range(8)]
@@ -52,6 +55,7 @@ def bisection(name, reads, low, high, alters):
     lines += [f"  let decided[{bit}] = {{$plotname}}.decided{bit}" for bit in range(8)]
     lines += [
         "  let half = {$plotname}.half",
+        "  let not_idle = not_idle + {$plotname}.busy",
         "  destroy $plotname",
         "  let bit = 0",
         "  while bit < 8",
@@ -111,6 +115,9 @@ def main():
         "",
         "* KLU and device bypass take a quarter off each read with the same decisions",
         ".option klu bypass=1",
+        "* With gmin at 1e-12 S an operating point in margin mode came out with every control",
+        "* node near mid-rail and 170 mA from VDD (one sample at sf); 1e-11 S gives the idle state.",
+        ".option gmin=1e-11",
         ".param t_start = 5n",
         "* DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an",
         "* amplifier at ss takes some 30 ns to decide",
@@ -144,12 +151,13 @@ def main():
         "set records = trip_records.txt",
         "stop when v(done) > 0.5",
         f"let r_twin = {R_TWIN}",
-        "echo \"hesfuse_trip_records 4\" > $records",
+        "echo \"hesfuse_trip_records 5\" > $records",
         "",
         "* balanced read",
     ]
     lines += fuse_alters("r_twin", "r_twin")
-    lines += [f"tran {STEP}", "let last = length(time) - 1", "let half = v(vdd)[last]/2"]
+    lines += [f"tran {STEP}", "let last = length(time) - 1", "let half = v(vdd)[last]/2",
+              f"let busy = {BUSY}"]
     lines += ["* every latch must have started at DOUT = 0", "let started = 0"]
     lines += [f"let started = max(started, v(dout{bit})[0])" for bit in range(8)]
     lines += [
@@ -164,7 +172,7 @@ def main():
     lines += ["let pol = vector(8)"]
     lines += [f"let pol[{bit}] = 1 - pos(dout{bit} - half)" for bit in range(8)]
     lines += ["set plotname = $curplot", "setplot const", "let pol = {$plotname}.pol",
-              "destroy $plotname"]
+              "let not_idle = {$plotname}.busy", "destroy $plotname"]
     lines += ["", "* normal search, each bit on the polarity that trips above the twin"]
     lines += bisection("normal", *NORMAL,
                        fuse_alters("pol[{bit}]*point[{bit}] + (1 - pol[{bit}])*r_twin",
@@ -182,6 +190,8 @@ def main():
         lines += bisection(f"margin_{polarity}", *MARGIN,
                            fuse_alters("point[{bit}]" if polarity else "r_twin",
                                        "r_twin" if polarity else "point[{bit}]"))
+    lines += ["", "* reads that started from an operating point other than the idle state",
+              "echo \"idle $&not_idle\" >> $records"]
     lines += ["echo \"end\" >> $records", ".endc", ".end"]
     deck.write("trip.sp", lines)
 

@@ -5,6 +5,9 @@ hesfuse trip bench: blown-fuse search of every bit on the read path
 
 * KLU and device bypass take a quarter off each read with the same decisions
 .option klu bypass=1
+* With gmin at 1e-12 S an operating point in margin mode came out with every control
+* node near mid-rail and 170 mA from VDD (one sample at sf); 1e-11 S gives the idle state.
+.option gmin=1e-11
 .param t_start = 5n
 * DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an
 * amplifier at ss takes some 30 ns to decide
@@ -46,7 +49,7 @@ set num_threads=1
 set records = trip_records.txt
 stop when v(done) > 0.5
 let r_twin = 100
-echo "hesfuse_trip_records 4" > $records
+echo "hesfuse_trip_records 5" > $records
 
 * balanced read
 let ohm = r_twin
@@ -84,6 +87,7 @@ alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
 tran 1n $&t_stop 0 4n
 let last = length(time) - 1
 let half = v(vdd)[last]/2
+let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
 * every latch must have started at DOUT = 0
 let started = 0
 let started = max(started, v(dout0)[0])
@@ -127,6 +131,7 @@ let pol[7] = 1 - pos(dout7 - half)
 set plotname = $curplot
 setplot const
 let pol = {$plotname}.pol
+let not_idle = {$plotname}.busy
 destroy $plotname
 
 * normal search, each bit on the polarity that trips above the twin
@@ -171,6 +176,7 @@ while step < 6
   tran 1n $&t_stop 0 4n
   let last = length(time) - 1
   let half = v(vdd)[last]/2
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
@@ -208,6 +214,7 @@ while step < 6
   let decided[6] = {$plotname}.decided6
   let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
+  let not_idle = not_idle + {$plotname}.busy
   destroy $plotname
   let bit = 0
   while bit < 8
@@ -273,6 +280,7 @@ while step < 5
   tran 1n $&t_stop 0 4n
   let last = length(time) - 1
   let half = v(vdd)[last]/2
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
@@ -310,6 +318,7 @@ while step < 5
   let decided[6] = {$plotname}.decided6
   let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
+  let not_idle = not_idle + {$plotname}.busy
   destroy $plotname
   let bit = 0
   while bit < 8
@@ -375,6 +384,7 @@ while step < 5
   tran 1n $&t_stop 0 4n
   let last = length(time) - 1
   let half = v(vdd)[last]/2
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
@@ -412,6 +422,7 @@ while step < 5
   let decided[6] = {$plotname}.decided6
   let decided[7] = {$plotname}.decided7
   let half = {$plotname}.half
+  let not_idle = not_idle + {$plotname}.busy
   destroy $plotname
   let bit = 0
   while bit < 8
@@ -429,6 +440,9 @@ while step < 5
   let low = right*low + (1 - right)*point
   let step = step + 1
 end
+
+* reads that started from an operating point other than the idle state
+echo "idle $&not_idle" >> $records
 echo "end" >> $records
 .endc
 .end

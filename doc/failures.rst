@@ -154,3 +154,13 @@ a read once every amplifier has decided (``stop when``). When that happened exac
 time point, ngspice kept the stop pending and halted the next read at its operating point, which
 left one-point vectors and a read of garbage. The stop now only fires more than 1 ns before the
 read's end, and the decisions at ss came out equal to those of reads that run to RD's fall.
+
+**An operating point with every control node at mid-rail (trip bench, sf, sample 11).** In the
+margin searches of one sf sample, dynamic gmin stepping failed and true gmin stepping then
+reported success with a state that is no idle state: VBP at 0.33 V, the control logic near
+0.8 V and 170 mA from VDD. Each read started from it, every amplifier leaned the same way,
+and the two margin polarities came out 4 kohm apart (10.2 to 12.6 kohm against 7.1 to
+8.8). The same state came back from a cold start and with nodesets, and not with gmin at
+1e-11 S, where the sample's margin trips are 7.1 to 9.1 kohm. The trip bench now sets
+gmin to 1e-11 S and records how many reads did not start idle (VBP or SATRACK below 90% of
+VDD), and the extractor fails a run with any.

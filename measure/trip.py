@@ -12,7 +12,8 @@ The normal search takes each bit on one polarity only, the one that its balanced
 (both fuses at the twin's resistance) reads wrong, because the other polarity then
 trips below the twin. A bit searched on the other polarity is an error. A read whose
 StrongARM outputs differ by less than half VDD when the read ends has not decided, and
-counts as wrong whatever DOUT still holds.
+counts as wrong whatever DOUT still holds. Every read must start from the idle state, so a
+run with any read that did not fails.
 """
 
 import argparse
@@ -37,6 +38,7 @@ def read_records(path):
         raise RecordError(f"{path}: no record file")
     header = None
     start = None
+    not_idle = None
     balance = {}
     expected_reads = {}
     ranges = {}
@@ -53,6 +55,10 @@ def read_records(path):
                 elif words[0] == "start":
                     start = int(words[1])
                     if start not in (0, 1):
+                        raise ValueError(line)
+                elif words[0] == "idle":
+                    not_idle = int(float(words[1]))
+                    if not_idle < 0:
                         raise ValueError(line)
                 elif words[0] == "balance":
                     bit, dout = int(words[1]), float(words[2])
@@ -83,12 +89,16 @@ def read_records(path):
                 raise RecordError(f"{path}:{number}: cannot read '{line.strip()}'")
             if ended:
                 break
-    if header != 4:
-        raise RecordError(f"{path}: no 'hesfuse_trip_records 4' header")
+    if header != 5:
+        raise RecordError(f"{path}: no 'hesfuse_trip_records 5' header")
     if not ended:
         raise RecordError(f"{path}: truncated, no 'end' line")
     if start is None:
         raise RecordError(f"{path}: no 'start' line")
+    if not_idle is None:
+        raise RecordError(f"{path}: no 'idle' line")
+    if not_idle:
+        raise RecordError(f"{path}: {not_idle} reads did not start from the idle state")
     missing = [bit for bit in range(8) if bit not in balance]
     if missing:
         raise RecordError(f"{path}: no balanced read of bit {missing[0]}")

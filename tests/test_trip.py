@@ -16,7 +16,7 @@ KNOWN = {
     "margin_0": [10150, 10250, 7300, 10000, 9850, 10100, 13900, 9900],
 }
 # widest last bracket of the log bisection in each range
-STEP = {"normal": (3000 / 100) ** (1 / 64), "margin": (17500 / 5500) ** (1 / 32)}
+STEP = {"normal": (2500 / 112) ** (1 / 64), "margin": (17500 / 5500) ** (1 / 32)}
 
 
 def extract(name):
@@ -34,7 +34,6 @@ def test_known_step_inside_one_search_step():
 
 def test_trips_past_a_limit_are_never_reported_inside_it():
     values = trip.figures(extract("trip_edges.rec"))
-    assert values["normal_kohm"] > 2.5
     assert values["margin_min_kohm"] < 6.0
     assert values["margin_max_kohm"] > 16.0
 
@@ -93,10 +92,16 @@ def test_swapped_polarity_fails():
     ("trip_truncated.rec", "truncated"),
     ("trip_garbled.rec", "cannot read"),
     ("trip_short_bit.rec", "expected 6"),
+    ("trip_not_idle.rec", "did not start from the idle state"),
 ])
 def test_bad_records_fail(name, words):
     with pytest.raises(trip.RecordError, match=words):
         trip.read_records(os.path.join(CASES, name))
+
+
+def test_normal_trip_above_its_search_fails():
+    with pytest.raises(trip.RecordError, match="normal bit 4: no right read up to 23"):
+        extract("trip_normal_over.rec")
 
 
 def test_command_exit_codes(capsys):

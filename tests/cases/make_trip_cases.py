@@ -7,7 +7,7 @@ import os
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.8
 # reads, lowest and highest resistance of each search, as in the trip bench
-RANGES = {"normal": (6, 100.0, 3000.0), "margin": (5, 5500.0, 17500.0)}
+RANGES = {"normal": (6, 112.0, 2500.0), "margin": (5, 5500.0, 17500.0)}
 
 # true trips in ohm, bit 0 to 7, unequal so that the worst bit is unique
 KNOWN = {
@@ -15,9 +15,9 @@ KNOWN = {
     "margin_1": [10200, 9800, 10100, 9900, 10000, 10300, 10050, 9950],
     "margin_0": [10150, 10250, 7300, 10000, 9850, 10100, 13900, 9900],
 }
-# trips just past each row's limit, on one bit each
+# trips just past each margin row's limit, on one bit each
 EDGES = {
-    "normal": [150, 180, 120, 930, 2530, 140, 160, 170],
+    "normal": [150, 180, 120, 930, 1210, 140, 160, 170],
     "margin_1": [10200, 9800, 10100, 5900, 10000, 10300, 10050, 9950],
     "margin_0": [10150, 10250, 9300, 10000, 9850, 10100, 16200, 9900],
 }
@@ -39,8 +39,8 @@ def search(trip, reads, low, high):
     return points
 
 
-def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=(), undecided=()):
-    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 4", "start 0"]
+def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=(), undecided=(), busy=0):
+    out = ["# written by make_trip_cases.py", "hesfuse_trip_records 5", "start 0"]
     # a bit whose normal search is polarity 1 reads 0 with balanced fuses
     out += [f"balance {bit} {(1 - NORMAL_POLARITY[bit]) * VDD:.4f}" for bit in order]
     for name, values in known.items():
@@ -62,7 +62,7 @@ def lines(known, order=range(8), scale=1.0, invert=(), end=True, misled=(), unde
                 out.append(f"read {name} {bit} {polarity} {ohm * scale:.3f}"
                            f" {VDD if one else 0.0:.4f} {split:.4f}")
     if end:
-        out.append("end")
+        out += [f"idle {busy}", "end"]
     return out
 
 
@@ -78,7 +78,10 @@ def main():
     write("trip_swapped.rec", lines(KNOWN, invert=("margin_0",)))
     write("trip_wrong_polarity.rec", lines(KNOWN, misled=(3,)))
     write("trip_edges.rec", lines(EDGES))
+    # a normal trip just past the 2.5 kohm limit, which is the top of the search
+    write("trip_normal_over.rec", lines(dict(KNOWN, normal=[150, 180, 120, 930, 2530, 140, 160, 170])))
     write("trip_undecided.rec", lines(KNOWN, undecided=(("margin_0", 2),)))
+    write("trip_not_idle.rec", lines(KNOWN, busy=2))
     full = lines(KNOWN)
     write("trip_truncated.rec", full[: len(full) // 2])
     write("trip_short_bit.rec", [line for line in full if line != full[20]])
