@@ -66,8 +66,8 @@ XN1BS n1bsrc boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XKICK en ng sky130_fd_pr__cap_mim_m3_1 w=1.3 l=1.3
 
 * PMOS diode, a copy of one load output
-XPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * gate line off
 * 1 um pulls the 300 fF line to VDD in a few ns after a read
@@ -81,12 +81,13 @@ XVBPOFF VBP en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XRB VBP boostsink VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XBS boostsink boost VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 26 kohm: 60 uA from a full VDD, 30 uA at the ff final level against 50 uA in the boost diode
+* 26 kohm: 60 uA from a full VDD, 35 uA at the ff final level against 45 uA in the boost diode
 * The switch sits under the resistor so that its charge stays off VBP.
-XBD boostgate boostgate VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-* boost diode: 45 to 53 uA at the final gate voltage over corners, gate switched off VBP after
-* the boost so that its 20 fF does not stay on the line
+XBD boostgate boostgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* boost diode: low threshold like the mirror, so that it follows the final level over
+* corners (42 to 45 uA there at tt, ff and sf). Its gate is switched off VBP after the
+* boost so that its 20 fF does not stay on the line.
 XBTN VBP boostlate boostgate VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBTP VBP boostb boostgate VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -96,13 +97,16 @@ XBOFF boostgate boostlate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * 2 um gate switches keep the boost diode within a few mV of VBP
 
 * boost timing ramp
-* A copy of one load output charges 50 fF, so the boost ends about 8 ns after VBP arrives.
-* The ramp stops drawing current once it reaches VDD.
-XRAP rampasrc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* A copy of one load output charges 65 fF, so the boost ends about 8 ns after VBP arrives.
+* The ramp stops drawing current once it reaches VDD. With the low-threshold mirror VBP has
+* less far to fall and arrives sooner. At 50 fF the loads turned on 5 ns earlier at tt,
+* which cost 1.2 pJ a read. 85 fF kept their start but cost 3.4 ns of the shortest working
+* t_SAE at ss, 105 C.
+XRAP rampasrc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 XRAS rampa enb rampasrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRAC rampa VSS sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XRAC rampa VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 XRAR rampa enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -133,8 +137,8 @@ XANP rampan rampa VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * ready ramp, started when the boost ends
 * 100 fF gives about 8 ns at 10 uA (12 ns at fs, -40 C). The loads are already on by then,
 * so it covers VBP settling from the boost level and from the loads' turn-on dip.
-XRBP rampbsrc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRBP rampbsrc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 XRBS rampb rampan rampbsrc VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRBC rampb VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -3,11 +3,13 @@
 .subckt hesfuse_load VDD VSS VBP LDENB PRE BYPT BYPC SL SLB BL BLB
 
 * mirror outputs
-* 3 um2 at L 1 um: about 3.4 mV sigma of Vt at gm/I near 7, so 2.3% per output, and 17 fF on VBP
-XMT mirrort VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMC mirrorc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Low-threshold 1.5/2 keeps the 3 um2 of gate on VBP and runs at a higher overdrive, so
+* the ratio of the pair has 2.5% sigma at sf against 3.4% for the standard 3/1, with
+* 0.12 V more headroom under VBP. The diode and both ramp copies are the same device.
+XMT mirrort VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMC mirrorc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2
++ ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * enable switches
 * on the drain side so that they add no source degeneration to the mirror, about 30 mV at ss

@@ -11,7 +11,7 @@
 * then lands on the same small node on both sides and drains into SL at about
 * 1 uA, whatever the bit line behind SL looks like, so a low-impedance intact side
 * and a high-impedance reference side take the same error.
-* series resistors: 50 kohm, about 3 ns with the hold node
+* series resistors: 50 kohm, about 4 ns with the hold node
 Xseries SL slin VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xseriesb SLB slinb VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * switches: minimum device passes 0 to 0.7 V at ss with 0.5 fC of channel charge
@@ -20,17 +20,18 @@ Xswitch slin TRACK hold VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 Xswitchb slinb TRACK holdb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* hold capacitors: 11 fF MIM, 0.2% matching
-* The held gate follows the tail through the pair's own capacitance, which keeps the
-* pair at a low overdrive and its gain ahead of the latch high, so the hold capacitance
-* stays small. At 100 fF the offset at ff doubled.
-Xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
-Xholdb holdb VSS sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+* hold capacitors: 22 fF MIM
+* The held gate follows the tail through the pair's own capacitance and leaves the pair
+* near threshold, so more hold capacitance gives the pair more drive. With 33 fF a 1 mV
+* read at sf, -40 C decided in 5 ns instead of 8, but the sense lines settled too slowly
+* for the 90 ns sense edge at 105 C. At 52 fF the latch offset at the input rose by 70%.
+Xhold hold VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+Xholdb holdb VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * tail
-* tail: W 4 um sources enough for the pair at sf and 1.62 V, L 0.2 for leakage
-Xtail tail RESET VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: W 8 um holds the tail at VDD while x and xb charge at sf, L 0.2 for leakage
+Xtail tail RESET VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input pair
 * input pair: 16 um2 each for 2.1 mV sigma difference in threshold. Its gate capacitance
@@ -43,11 +44,14 @@ Xinputb xb holdb tail VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8
 + ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * regenerative latch
-* latch PMOS: 9.2 um2 at the same W/L, since at 2.3 um2 it was the largest term (3.8 mV
-* at the input at ff)
-Xlatchp clear set x VDD sky130_fd_pr__pfet_01v8 w=9.2 l=1
+* latch PMOS at minimum length, where the threshold is 0.25 V below that at L 1 (1.18 V
+* at sf, -40 C). A longer latch PMOS and the latch NMOS cannot both conduct at 1.62 V, so
+* the outputs stalled near 0.4 V for 15 ns and the latch NMOS mismatch decided the read.
+* Its own mismatch now counts more and the NMOS mismatch hardly at all. Note that the
+* threshold rises by 40 mV from L 0.15 to 0.16, which the kit's mismatch model leaves out.
+Xlatchp clear set x VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15
 + ad=2.67 as=2.67 pd=18.98 ps=18.98
-Xlatchpb set clear xb VDD sky130_fd_pr__pfet_01v8 w=9.2 l=1
+Xlatchpb set clear xb VDD sky130_fd_pr__pfet_01v8 w=9.2 l=0.15
 + ad=2.67 as=2.67 pd=18.98 ps=18.98
 * latch NMOS: 2.3 um2, under 1 mV at the input, and 9.2 um2 gained nothing
 Xlatchn clear set VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=0.5

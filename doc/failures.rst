@@ -164,3 +164,19 @@ and the two margin polarities came out 4 kohm apart (10.2 to 12.6 kohm against 7
 1e-11 S, where the sample's margin trips are 7.1 to 9.1 kohm. The trip bench now sets
 gmin to 1e-11 S and records how many reads did not start idle (VBP or SATRACK below 90% of
 VDD), and the extractor fails a run with any.
+
+**A 6/2 load mirror slowed the loads (access bench, fs, -40 C).** Four times the gate area on VBP
+took the margin trip at sf from 6.52 to 6.74 kohm at mean - 3 sigma, but the loads turned on
+20 ns later, and with a stronger boost the shortest working t_SAE at fs, -40 C was 98.4 ns
+against 75. The mirror is a low-threshold 1.5/2 of the old area instead (6.67 kohm at sf).
+With that mirror and an 85 fF ramp capacitor the sense edge at ss, 105 C was 75.2 ns, so the
+ramp capacitor is 65 fF.
+
+**A 33 fF hold capacitor slowed the sense lines (access bench, ss and fs, 105 C).** It made a
+1 mV read at sf decide in 5 ns, but the shortest working t_SAE rose to 76.1 ns against 75 and
+the normal trip at ff to 1.72 kohm at mean + 3 sigma. The hold capacitors are 22 fF.
+
+**Read energy at 31.5 pJ cost the fuse-current margin (fusepeak bench, ff, -40 C).** Turning the
+loads on at BRDY with PRE, a faster PRE edge (last stage L 1 um) and an 18 fF kick from LDENB
+onto VBP took the read energy at tt from 36.2 to 31.5 pJ, but the intact-fuse peak rose from
+14.4 to 19.2 uA against 20, which leaves no room for IBIAS above nominal. It was not taken.

@@ -512,8 +512,100 @@ as wrong (the whole sign-off run on a clean clone of commit 482e773):
 The normal goal of 1.5 kohm
 is met at both corners. The margin goal of 7 kohm at sf is not, as the estimate above
 said. One sf sample (sample 11) reads every bit's margin trip some 4 kohm apart between
-DIN 1 and DIN 0, which points at an amplifier lean shared by all eight columns rather
-than at one device; it was not traced further.
+DIN 1 and DIN 0. That sample's margin reads started from a wrong operating point, with
+the control logic near mid-rail (doc/failures.rst). With gmin at 1e-11 S in the trip
+bench its margin trips are 7.1 to 9.1 kohm, and the sf figures of the same cells become
+1.19, 6.52 and 9.90 kohm (``signoff sim``, 16 samples, 2026-12-23).
+
+Load mirror
+-----------
+
+The margin trip at sf still misses its 7 kohm goal, and a larger mirror output is the
+obvious next step. In the kit's PMOS the ratio mismatch of a pair falls with L far more
+than with area: at sf a pair of 3/1 outputs has 3.4% sigma, 3/2 has 1.6% and 6/2 has 1.7%
+(DC check, 80 pairs a size, ``build/mirror``). A 6/2 output keeps the W/L of 3/1, but it
+puts four times the gate charge on VBP (46 fC against 12 fC a device from 0.5 V to
+VDD). With the same boost the loads turned on 20 ns later, and with a three times
+stronger boost the read energy at tt rose by 1.4 pJ and the shortest working t_SAE at
+fs, -40 C rose from 65.8 to 98.4 ns, because VBP then settles three times slower through
+the 10 uA diode.
+
+We therefore took a low-threshold device of the old area. A pfet_01v8_lvt of 1.5/2 has
+2.5% ratio sigma at sf, the same 3 um2 of gate, and a gate-source voltage 0.12 V lower
+than the standard 3/1 at 10 uA, so there is more headroom under VBP for the NMOS mirror.
+The bias diode XPD and both ramp copies are the same device. The boost diode XBD became a
+low-threshold 3/1, which carries 42 to 45 uA at the final gate voltage at tt, ff and sf
+(46 to 50 uA before), so VBP still lands above its final level. VBP now has less far to
+fall, so the ramp capacitor of the boost grew from 50 to 65 fF to hold back the loads'
+turn-on at tt, which sets most of the read energy. The drawn mirror row only gained the
+lvtn implant around its devices.
+
+.. list-table:: Trip bench at sf, 16 samples, default seed, extracted core
+   :header-rows: 1
+
+   * - Mirror
+     - normal trip, mean + 3 sigma
+     - margin trip, mean - 3 sigma
+     - margin trip, mean + 3 sigma
+   * - standard 3/1 (before)
+     - 1.21 kohm
+     - 6.52 kohm
+     - 12.09 kohm
+   * - standard 6/2, boost unchanged
+     - 1.20 kohm
+     - 6.74 kohm
+     - 9.90 kohm
+   * - low-threshold 1.5/2
+     - 1.09 kohm
+     - 6.67 kohm
+     - 9.64 kohm
+
+The low-threshold run had the 85 fF ramp. With 65 fF the read energy at tt is 36.7 pJ
+against 36.2 pJ before, and the shortest working t_SAE is 71.8 ns at ss, 105 C (as before)
+and 49.5 ns at fs, -40 C (65.8 ns before). The trip bench was not run again with 65 fF.
+
+The sigma of a bit's margin trip fell from 390 to 330 ohm, but the search steps are 3.7%
+(about 0.28 kohm at sf), so the lowest trip of a sample moves in large steps and the goal
+is still missed. Taking the mirror away altogether would leave about 280 ohm, most of it
+the amplifier's offset of 2.5 to 3 mV, so the goal at sf needs a lower amplifier offset as
+well, not only a better mirror. The 12.09 kohm before came from the sample with the wrong
+operating point above.
+
+Latch speed
+-----------
+
+At sf and -40 C the latch PMOS of 9.2/1 has a threshold of 1.18 V, and 1.48 V while x is
+still low, against 0.66 V for the latch NMOS. Both cannot conduct at 1.62 V, so once x and
+xb reached VDD the outputs sat near 0.4 V as a weak subthreshold latch and took 26 ns from
+drain release to decide 8 mV. Near its trip an amplifier did not decide within the read,
+and the trip bench counted it wrong. The latch PMOS is now 9.2/0.15 (threshold 0.94 V), the
+tail 8/0.2 and the hold capacitors 22 fF, and a 1 mV read at sf decides in about 8 ns.
+The trip figures moved little (extracted core, 16 samples, on the standard mirror):
+
+.. list-table:: Trip bench, 16 samples, default seed, extracted core
+   :header-rows: 1
+
+   * - Cells
+     - ff: normal + 3 sigma
+     - ff: margin - 3 sigma
+     - sf: normal + 3 sigma
+     - sf: margin - 3 sigma
+     - sf: margin + 3 sigma
+   * - latch PMOS 9.2/1, 11 fF
+     - 1.28
+     - 7.52
+     - 1.21
+     - 6.52
+     - 12.09
+   * - latch PMOS 9.2/0.15, 22 fF, tail 8
+     - 1.38
+     - 7.40
+     - 1.23
+     - 6.49
+     - 10.05
+
+With 33 fF the decision at sf took 5 ns, but the shortest working t_SAE at ss and fs,
+105 C became 76.1 ns (against 75) and the normal trip at ff 1.72 kohm, so 22 fF was kept.
 
 Not run
 -------

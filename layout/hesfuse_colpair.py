@@ -50,17 +50,17 @@ GDS = os.path.join(ROOT, "build", "gds", "hesfuse_colpair.gds")
 # (w, l), or (w, l, parts) for a MOS drawn as parts fingers of w/parts, or for a
 # resistor drawn as parts segments of l/parts in series.
 SIZE = {
-    "mirror": (3.0, 1.0),          # XMT, XMC
+    "mirror": (1.5, 2.0),          # XMT, XMC, low threshold
     "enable": (1.0, 0.15),         # XET, XEC
     "precharge": (2.0, 0.15),      # XPT, XPC
     "bypass": (10.0, 0.15, 2),     # XBT, XBC
     "reference": (0.69, 20.14),    # XRT, XRC
     "series": (0.35, 50.0, 4),     # Xseries, Xseriesb (even parts)
     "switch": (0.42, 0.15),        # Xswitch, Xswitchb
-    "hold": (2.3, 2.3),            # Xhold, Xholdb
-    "tail": (4.0, 0.2, 2),         # Xtail, a finger each side of the input pair
+    "hold": (3.2, 3.2),            # Xhold, Xholdb
+    "tail": (8.0, 0.2, 2),         # Xtail, a finger each side of the input pair
     "input": (32.0, 0.5, 8),       # Xinput, Xinputb (even parts)
-    "latchp": (9.2, 1.0),          # Xlatchp, Xlatchpb
+    "latchp": (9.2, 0.15),         # Xlatchp, Xlatchpb
     "latchn": (4.6, 0.5),          # Xlatchn, Xlatchnb
     "reset": (0.84, 0.15),         # Xresetx(b), Xresetclear, Xresetset; Xresettail in 2 parts
     "equalize": (2.0, 0.15),       # Xequalize
@@ -71,6 +71,8 @@ SIZE = {
     "drivern": (1.0, 0.15),        # DOUT inverter
     "driverp": (2.0, 0.2),
 }
+# devices drawn under the low-threshold implant
+LVT = {"mirror"}
 
 # Port nets; their tracks run the whole width of a column.
 GLOBAL = ["VDD", "VSS", "VBP", "LDENB", "PRE", "BYPT", "BYPC", "SATRACK", "SARESET", "SADRAIN"]
@@ -129,7 +131,7 @@ LAYER = {
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13), "nsdm": (93, 44),
-    "psdm": (94, 20), "npc": (95, 20), "m2label": (69, 5),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "m2label": (69, 5),
 }
 
 # Dimensions (um) beside the kit's minimum rules
@@ -230,7 +232,7 @@ def mos_width(l, nf):
     return snap(0.58 + nf * l + (nf - 1) * inner_region(l))
 
 
-def mos(row, x0, w, l, sd, gates, levels, spread=0.0, exit_near=None):
+def mos(row, x0, w, l, sd, gates, levels, spread=0.0, exit_near=None, lvt=False):
     """A MOS of len(gates) fingers of width w. sd: the net of each diffusion region, left
     to right (None: no contact); gates: the net of each finger, each name on one met1 bar
     in the gate contact row levels[name] (default 1, next to the diffusion). A name may
@@ -248,6 +250,8 @@ def mos(row, x0, w, l, sd, gates, levels, spread=0.0, exit_near=None):
             gx.append(x)
             x += l
     row.box("diff", x0, 0, x, w)
+    if lvt:
+        row.box("lvtn", x0 - 0.18, -0.18, x + 0.18, w + 0.18)
     for i, ((a, b), net) in enumerate(zip(regions, sd)):
         if net is not None:
             shift = -spread if i == 0 else spread if i == nf else 0.0
@@ -394,7 +398,7 @@ class Item:
         k = self.kw
         if self.kind == "mos":
             mos(row, x0, k["w"], k["l"], k["sd"], k["gates"], k["levels"], k["spread"],
-                k.get("exit_near"))
+                k.get("exit_near"), k.get("lvt", False))
         elif self.kind == "tap":
             tap(row, x0, min(k["h"], hrow), k["net"])
         elif self.kind == "res":
@@ -412,7 +416,7 @@ def N(size, sd, gates, parts=1, levels=None, spread=0.0):
 def P(size, sd, gates, parts=1, levels=None, spread=0.0):
     w, l = SIZE[size][:2]
     return Item("mos", pol="p", w=w / parts, l=l, sd=sd, gates=gates, levels=levels or {},
-                spread=spread)
+                spread=spread, lvt=size in LVT)
 
 
 def TAP(net, h):
