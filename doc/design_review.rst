@@ -146,9 +146,11 @@ the drawn core, the model and the sequencer was read for faults between the part
        and extraction adds to every read.
      - high
      - The amplifier timing is one copy in ``hesfuse_ctrl``, the program select is its
-       own cell, the read benches run on the read path, a trip run parses once, and every
-       operating point starts with gmin stepping. Still open: see the CPU figures in the
-       README.
+       own cell, the read benches run on the read path, a trip run parses once, every
+       operating point starts with gmin stepping, and a trip read ends once every
+       amplifier has decided. The split is 3,400 CPU-s for the trip bench, 3,000 for the
+       other macro benches and 400 for the drawn core, and ``.ci/run`` prints each
+       bench's run time. Still open on this machine: see the CPU figures in the README.
      - CPU-s printed by ``.ci/run``
    * - 16
      - The normal trip's mean plus 3 sigma was 2.41 kohm at ff against 2.5, with an offset
@@ -162,7 +164,9 @@ the drawn core, the model and the sequencer was read for faults between the part
      - Read energy was 38.2 pJ at tt against 40.
      - medium
      - The loads turn on at the end of the bias boost, the ready ramp is 8 ns and the
-       datasheet t_SAE is 90 ns.
+       datasheet t_SAE is 90 ns. Still open against the 32 pJ goal: 37.8 pJ with the
+       faster latch and the low-threshold mirror. The one change that reached 31.5 pJ
+       raised the intact-fuse peak to 19.2 uA and was not taken.
      - read_energy
    * - 18
      - MRG and DIN had no setup or hold, and a bench moved them while RWL was falling.
@@ -179,8 +183,9 @@ the drawn core, the model and the sequencer was read for faults between the part
    * - 20
      - The margin trip's mean minus 3 sigma was 6.87 kohm at sf (6.30 with another draw).
      - medium
-     - Open. The mirror ratio is now the largest term (``doc/offset.rst``), and a better
-       mirror needs the bias diode and ramp copies changed with the load outputs.
+     - The load mirror is a low-threshold 1.5/2 with its bias diode and ramp copies
+       (6.67 kohm at sf). Still open: the rest of the spread is the amplifier offset of
+       2.5 to 3 mV (``doc/offset.rst``).
      - trip_margin rows; ``make mismatch``
    * - 21
      - FSHI falls with FSOURCE still at 2 to 2.8 V, so a verify read started on FSHI alone
@@ -253,3 +258,36 @@ ordering of the shared lines held at every corner (SATRACK leads SARESET by 0.57
      - The hold is 0 ns after RD falls, and the fusepeak bench prints how long before RD
        falls RWL is below 0.5 V.
      - fusepeak bench, ``rwl_lead_ns``
+
+Reading the sign-off run of the drawn core
+------------------------------------------
+
+The records and waveforms of the clean-clone run of commit ``482e773`` were read bit by
+bit where a sample stood out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - At sf and ss, -40 C the latch PMOS (9.2/1) and NMOS could not both conduct at
+       1.62 V, so the outputs stalled near 0.4 V and took 26 ns to decide 8 mV. Near its
+       trip an amplifier missed the read.
+     - high
+     - The latch PMOS is 9.2/0.15, the tail 8/0.2 and the hold capacitors 22 fF: a 1 mV
+       read at sf decides in about 8 ns.
+     - trip rows at every corner; access bench, ``t_sae_min_ns``
+   * - 31
+     - In one sf sample every margin read started from an operating point with the
+       control logic near mid-rail, so all eight bits leaned one way and the margin trips
+       of the two polarities came out 4 kohm apart.
+     - medium
+     - The trip bench sets gmin to 1e-11 S and counts the reads that did not start idle,
+       and a run with any fails.
+     - trip bench ``idle`` record; ``tests/test_trip.py``
+

@@ -66,8 +66,8 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 
 ## Results
 
-Every figure below is from run D, the whole `.ci/run` on a clean clone of commit 482e773
-(2026-12-23, 19:30 to 19:55 UTC, 1,475 s on 8 cores, 10,890 CPU-s), which ended SIGNOFF
+Every figure below is from run E, the whole `.ci/run` on a clean clone of commit 72449e4
+(2026-12-23, 23:34 to 23:58 UTC, 1,444 s on 8 cores, 10,534 CPU-s), which ended SIGNOFF
 PASS for hesfuse_core and SIGNOFF OPEN for hesfuse. The blocks are simulated at
 transistor level in ngspice 45, the drawn hesfuse_colpair from its extraction (capacitance only) and the other blocks from their
 schematics with estimated wire loads, with the fuse bench model. The model is not built.
@@ -76,44 +76,46 @@ writes every row at every corner to build/signoff/hesfuse/spec/table.md.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| core_read (core.errors, hesfuse_core) | 0 | 0 | tt, ss, ff, sf, fs | run D, extracted core |
-| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run D, extracted core |
-| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.31 kohm | sf | run D, extracted core |
-| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 1.28 kohm | ff, 16 samples | run D, extracted core |
-| trip_margin_low (nominal) | at least 6 kohm | 7.90 kohm | sf | run D, extracted core |
-| trip_margin_high (nominal) | at most 16 kohm | 11.76 kohm | fs | run D, extracted core |
-| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.52 kohm | sf, 16 samples | run D, extracted core |
-| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.57 kohm | fs, 16 samples | run D, extracted core |
-| access_time | at most 250 ns | 85.7 ns | sf, -40 C | run D, extracted core |
-| sense_edge (shortest working t_SAE) | at most 75 ns | 71.8 ns | ss and fs, 105 C | run D, extracted core |
-| read_peak_fuse_current | at most 20 uA | 14.4 uA | ff, 105 C | run D, extracted core |
-| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run D, schematic |
-| program_unselected_current | at most 10 uA | 1.02 uA | ff, -40 C | run D, schematic |
-| standby_current | at most 100 nA | 7.28 nA | tt | run D, extracted core |
-| standby_current_stretch | at most 10 nA | 7.28 nA | tt | run D, extracted core |
-| read_energy | at most 40 pJ | 36.2 pJ | tt | run D, extracted core |
-| startup_fuse_current | at most 10 uA | 0.83 uA | ff, -40 C | run D, extracted core |
-| startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run D, extracted core |
-| mode_hold_cover (RWL low to RD fall) | at least -10 ns | -2.4 ns | ss, 105 C | run D, read path with extracted core |
-| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.28 kohm | ff, 16 samples | run D, extracted core |
+| core_read (core.errors, hesfuse_core) | 0 | 0 | tt, ss, ff, sf, fs | run E, extracted core |
+| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run E, extracted core |
+| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.34 kohm | sf | run E, extracted core |
+| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 1.49 kohm | fs, 16 samples | run E, extracted core |
+| trip_margin_low (nominal) | at least 6 kohm | 8.19 kohm | sf | run E, extracted core |
+| trip_margin_high (nominal) | at most 16 kohm | 11.76 kohm | fs | run E, extracted core |
+| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.43 kohm | sf, 16 samples | run E, extracted core |
+| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.08 kohm | fs, 16 samples | run E, extracted core |
+| access_time | at most 250 ns | 85.6 ns | sf, -40 C | run E, extracted core |
+| sense_edge (shortest working t_SAE) | at most 75 ns | 70.1 ns | ss, 105 C | run E, extracted core |
+| read_peak_fuse_current | at most 20 uA | 15.2 uA | ff, 105 C | run E, extracted core |
+| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run E, schematic |
+| program_unselected_current | at most 10 uA | 1.02 uA | ff, -40 C | run E, schematic |
+| standby_current | at most 100 nA | 7.36 nA | tt | run E, extracted core |
+| standby_current_stretch | at most 10 nA | 7.36 nA | tt | run E, extracted core |
+| read_energy | at most 40 pJ | 37.8 pJ | tt | run E, extracted core |
+| startup_fuse_current | at most 10 uA | 0.83 uA | ff, -40 C | run E, extracted core |
+| startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run E, extracted core |
+| mode_hold_cover (RWL low to RD fall) | at least -10 ns | -2.7 ns | ss, 105 C | run E, read path with extracted core |
+| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.49 kohm | fs, 16 samples | run E, extracted core |
 | model_trip, sequencer rows | | not built | | signoff/pending |
 
-The drawn core is 66.7 x 77.2 um (5,149 um2) for two columns, DRC clean in the kit's
+The drawn core is 63.3 x 76.6 um (4,849 um2) for two columns, DRC clean in the kit's
 KLayout deck and in Magic, and LVS-matched by netgen. Its plot is doc/hesfuse_colpair.png.
 
 The trip search keeps a resolution of 5.0% in the normal search (112 ohm to 2.5 kohm) and
 3.7% in the margin searches (5.5 to 17.5 kohm), and every figure is the end of its last
-bracket on the side of the row's limit. A trip outside its search fails the run.
-The 3-sigma figures are set by mismatch in the sense amplifiers and, for the margin trip,
-in the load mirrors (doc/offset.rst). Targets tighter than the locked limits that are not
-met yet (margin trip 7 to 15 kohm at 3 sigma, read energy 32 pJ, the CI budget) are listed
-in signoff/pending with their figures.
+bracket on the side of the row's limit. A trip outside its search, or a read that did not
+start from the idle state, fails the run. The 3-sigma figures are set by mismatch in the
+sense amplifiers and, for the margin trip, in the load mirrors (doc/offset.rst). Targets
+tighter than the locked limits that are not met yet (margin trip 7 to 15 kohm at 3 sigma,
+read energy 32 pJ, the CI budget) are listed in signoff/pending with their figures.
 
-Of run D's 10,890 CPU-s the trip bench took about 8,430 (85 runs of about 99 s), the macro
-bench 1,160, the program bench 550, the access bench 420, fusepeak 300 and startup 190,
-summed from each run's start and end; pytest, the layout, the drawn core's configuration
-and the fault runs took the rest. That is above the 9,000 CPU-s that a 2-core CI machine
-needs (signoff/pending).
+`.ci/run` prints the simulation time of every bench, summed over its runs. In run E the
+trip bench took 7,743 s (85 runs of 91 s), the macro bench 1,098, program 715, access 506,
+fusepeak 359, startup 212 and power 48 with its fault, and the drawn core's configuration
+99. That is above the 9,000 CPU-s that a 2-core CI machine allows, with the trip bench at
+more than twice its share of 3,400 (signoff/pending). A trip run is 17 reads of about 2 s
+each and some 15 s of netlist expansion for the 690 kit devices of the read path, alone on
+a core, and about 1.6 times that with eight runs sharing this machine's 8 MB cache.
 
 ## Building and testing
 
