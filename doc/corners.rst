@@ -101,3 +101,52 @@ Not run
 
 The other six crossings, and the core bench at every crossing, were not run on any
 version of the design. They stay on signoff/pending until they are.
+
+IBIAS range
+-----------
+
+The loads mirror IBIAS, so the trip resistance moves as 1/IBIAS and the intact-fuse peak
+with IBIAS. ``make bias-range`` runs the fusepeak and trip benches with the bench's
+reference current at 0.8 and 1.2 uA (20% either side of the datasheet's 1 uA) at ff and
+ss, and the trip bench with 16 samples at ff and 0.8 uA. One run was made on the cells of
+commit ``72449e4`` (2026-12-24, extracted core):
+
+.. list-table:: Nominal figures at both ends of the IBIAS range
+   :header-rows: 1
+
+   * - Figure
+     - ff, 0.8 uA
+     - ff, 1.2 uA
+     - ss, 0.8 uA
+     - ss, 1.2 uA
+     - Limit
+   * - trip.normal_kohm
+     - 0.23
+     - 0.19
+     - 0.19
+     - 0.17
+     - at most 2.5
+   * - trip.margin_min_kohm, margin_max_kohm
+     - 8.80, 9.46
+     - 8.80, 9.13
+     - 9.81, 10.17
+     - 9.46, 9.81
+     - 6 to 16
+   * - fusepeak.i_unblown_ua, -40 / 105 C
+     - 12.8 / 13.2
+     - 16.8 / 17.2
+     - 10.1 / 10.1
+     - 14.9 / 13.3
+     - at most 20
+   * - fusepeak.rwl_lead_ns, -40 / 105 C
+     - 24.2 / 8.5
+     - 25.3 / 10.3
+     - 17.2 / -3.8
+     - 18.5 / -1.4
+     - at least -10 (mode_hold_cover)
+
+With 16 samples at ff and 0.8 uA, the normal trip's mean + 3 sigma is 1.61 kohm (2.5 kohm
+limit, above the 1.5 kohm goal), the margin trip's mean - 3 sigma 7.26 kohm and mean +
+3 sigma 10.69 kohm. The datasheet therefore gives IBIAS as 0.8 to 1.2 uA for the trip and
+fuse-current rows. The access, power, program and start-up benches were not run at the
+ends of the range.
