@@ -147,6 +147,9 @@ commit ``72449e4`` (2026-12-24, extracted core):
 
 With 16 samples at ff and 0.8 uA, the normal trip's mean + 3 sigma is 1.61 kohm (2.5 kohm
 limit, above the 1.5 kohm goal), the margin trip's mean - 3 sigma 7.26 kohm and mean +
-3 sigma 10.69 kohm. The datasheet therefore gives IBIAS as 0.8 to 1.2 uA for the trip and
-fuse-current rows. The access, power, program and start-up benches were not run at the
-ends of the range.
+3 sigma 10.69 kohm. The access bench was run at both ends at ss and fs, where the sense edge is
+slowest. The shortest working t_SAE is 74.4 ns at ss, 105 C and 0.8 uA (75 ns goal, 90 ns
+datasheet t_SAE) and 65.8 ns there at 1.2 uA, and the access time is at most 79.9 ns. The
+trip, fuse-current, access and sense-edge rows therefore hold for IBIAS from 0.8 to
+1.2 uA. The power, program, start-up and macro benches were not run at the ends of the
+range.
