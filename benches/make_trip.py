@@ -26,7 +26,7 @@ NORMAL = (6, 112, 2500)
 MARGIN = (5, 5500, 17500)
 # no time step over 4 ns while the sense lines settle
 STEP = "1n $&t_stop 0 4n"
-# 1 where a read did not start from the idle state: bias off and the input switches closed
+# more than 0 where a read did not start from the idle state: bias off and the input switches closed
 BUSY = "pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])"
 
 
@@ -42,10 +42,11 @@ def bisection(name, reads, low, high, alters):
     ]
     lines += ["  " + line for line in alters]
     lines += [
-        f"  tran {STEP}",
+    ]
+    lines += ["  " + line for line in read()]
+    lines += [
         "  let last = length(time) - 1",
         "  let half = v(vdd)[last]/2",
-        f"  let busy = {BUSY}",
     ]
     lines += [f"  let dout{bit} = v(dout{bit})[last]" for bit in range(8)]
     lines += [f"  let decided{bit} = abs({set_clear(bit)})" for bit in range(8)]
@@ -75,6 +76,23 @@ def bisection(name, reads, low, high, alters):
         "end",
     ]
     return lines
+
+
+def read():
+    """One read. A read whose operating point is not the idle state is run again without
+    device bypass, which let the operating point of a few sf samples converge falsely."""
+    return [
+        f"tran {STEP}",
+        f"let busy = {BUSY}",
+        "if busy > 0",
+        "  set plotname = $curplot",
+        "  destroy $plotname",
+        "  option bypass=0",
+        f"  tran {STEP}",
+        "  option bypass=1",
+        f"  let busy = {BUSY}",
+        "end",
+    ]
 
 
 def set_clear(bit):
@@ -117,6 +135,7 @@ def main():
         ".option klu bypass=1",
         "* With gmin at 1e-12 S an operating point in margin mode came out with every control",
         "* node near mid-rail and 170 mA from VDD (one sample at sf); 1e-11 S gives the idle state.",
+        "* Two other sf samples needed the read again without bypass.",
         ".option gmin=1e-11",
         ".param t_start = 5n",
         "* DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an",
@@ -156,8 +175,7 @@ def main():
         "* balanced read",
     ]
     lines += fuse_alters("r_twin", "r_twin")
-    lines += [f"tran {STEP}", "let last = length(time) - 1", "let half = v(vdd)[last]/2",
-              f"let busy = {BUSY}"]
+    lines += read() + ["let last = length(time) - 1", "let half = v(vdd)[last]/2"]
     lines += ["* every latch must have started at DOUT = 0", "let started = 0"]
     lines += [f"let started = max(started, v(dout{bit})[0])" for bit in range(8)]
     lines += [

@@ -7,6 +7,7 @@ hesfuse trip bench: blown-fuse search of every bit on the read path
 .option klu bypass=1
 * With gmin at 1e-12 S an operating point in margin mode came out with every control
 * node near mid-rail and 170 mA from VDD (one sample at sf); 1e-11 S gives the idle state.
+* Two other sf samples needed the read again without bypass.
 .option gmin=1e-11
 .param t_start = 5n
 * DOUT is taken once every bit has decided, at the latest as RD falls: near its trip an
@@ -85,9 +86,17 @@ alter @v.xarr.xt7.xfuse.vstart[dc] = $&ohm
 let ohm = r_twin
 alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
 tran 1n $&t_stop 0 4n
+let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+if busy > 0
+  set plotname = $curplot
+  destroy $plotname
+  option bypass=0
+  tran 1n $&t_stop 0 4n
+  option bypass=1
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+end
 let last = length(time) - 1
 let half = v(vdd)[last]/2
-let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
 * every latch must have started at DOUT = 0
 let started = 0
 let started = max(started, v(dout0)[0])
@@ -174,9 +183,17 @@ while step < 6
   let ohm = (1 - pol[7])*point[7] + pol[7]*r_twin
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  if busy > 0
+    set plotname = $curplot
+    destroy $plotname
+    option bypass=0
+    tran 1n $&t_stop 0 4n
+    option bypass=1
+    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
@@ -278,9 +295,17 @@ while step < 5
   let ohm = r_twin
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  if busy > 0
+    set plotname = $curplot
+    destroy $plotname
+    option bypass=0
+    tran 1n $&t_stop 0 4n
+    option bypass=1
+    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
@@ -382,9 +407,17 @@ while step < 5
   let ohm = point[7]
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
+  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  if busy > 0
+    set plotname = $curplot
+    destroy $plotname
+    option bypass=0
+    tran 1n $&t_stop 0 4n
+    option bypass=1
+    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
   let dout0 = v(dout0)[last]
   let dout1 = v(dout1)[last]
   let dout2 = v(dout2)[last]
