@@ -607,6 +607,52 @@ The trip figures moved little (extracted core, 16 samples, on the standard mirro
 With 33 fF the decision at sf took 5 ns, but the shortest working t_SAE at ss and fs,
 105 C became 76.1 ns (against 75) and the normal trip at ff 1.72 kohm, so 22 fF was kept.
 
+Mismatch record
+---------------
+
+``make mismatch`` runs the trip bench with 48 samples of seed 7 at ff and sf, three times
+the sign-off's samples with another draw. One run was made on the cells of commit
+``72449e4`` (2026-12-24, extracted core). At sf, two samples (70035 and 70044) had margin
+reads that did not start idle, so the extractor failed them; their decks were run again
+in ngspice with the trip bench of the next commit, which repeats such a read without
+device bypass, and their figures are included below. The sigma is that of the 48 samples.
+
+.. list-table:: Trip bench, 48 samples, seed 7, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - ff: mean
+     - ff: sigma
+     - ff: judged
+     - sf: mean
+     - sf: sigma
+     - sf: judged
+   * - normal trip (mean + 3 sigma)
+     - 0.829
+     - 0.176
+     - 1.357
+     - 0.607
+     - 0.224
+     - 1.279
+   * - margin trip, lowest (mean - 3 sigma)
+     - 8.220
+     - 0.165
+     - 7.725
+     - 7.157
+     - 0.191
+     - 6.584
+   * - margin trip, highest (mean + 3 sigma)
+     - 9.790
+     - 0.185
+     - 10.345
+     - 8.713
+     - 0.235
+     - 9.417
+
+Every sample meets the locked limits, and the normal trip meets its 1.5 kohm goal at both
+corners. The margin trip's 7 kohm goal is missed at sf by the same amount as in the
+sign-off run (6.43 kohm with 16 samples), with single samples down to 6.83 kohm.
+
 Not run
 -------
 
