@@ -58,7 +58,7 @@ CROSSINGS := ss_hot:105 ff_low_supply:105 ff_cold:-40 sf_hot:105 fs_cold:-40 \
 	ff_rc_high:105 ss_rc_low:-40
 crossings: layout
 	mkdir -p build/crossings
-	sed 's#^include = .*#include = "$(CORE)"#; s#^name = .*#name = "hesfuse_core_crossings"#' \
+	sed 's#^include = .*#include = "$(CORE)"#; 0,/^name = .*/s//name = "hesfuse_core_crossings"/' \
 		benches/crossings.toml > build/crossings/core.toml
 	@for item in $(CROSSINGS); do corner=$${item%%:*}; temp=$${item##*:}; \
 		signoff sim benches/crossings.toml macro trip access fusepeak program power startup \

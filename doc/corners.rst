@@ -53,54 +53,134 @@ row runs. ``make crossings`` runs every bench's shortest case once at each of th
 What was run
 ------------
 
-One run of ``make crossings`` was started on commit ``9a9f94b`` on 2026-12-23 and stopped
-after its first crossing, ss_hot, because the sense amplifier was changed again. Its
-figures come from the schematic blocks with the extracted core of that commit, whose input
-pair was 32 um2 a device (16 um2 in the present cells):
+One run of ``make crossings`` was made on the cells of commit ``72449e4`` (2026-12-24,
+extracted core, every bench once, no mismatch). The core bench ran at each crossing too
+(``core_read`` 0 at all seven). Every block worked at every crossing:
 
-.. list-table:: ss_hot, every bench once
+.. list-table:: Every bench once at each crossing
    :header-rows: 1
 
-   * - Figure
-     - Value
-     - Limit of the row at the locked corners
-   * - macro.errors
+   * - Row (limit at the locked corners)
+     - ss_hot
+     - ff_low_supply
+     - ff_cold
+     - sf_hot
+     - fs_cold
+     - ff_rc_high
+     - ss_rc_low
+   * - macro.errors (0)
      - 0
      - 0
-   * - trip.normal_kohm, margin_min_kohm, margin_max_kohm (nominal)
-     - 0.26, 10.94, 11.76 kohm
-     - 2.5, 6 to 16
-   * - access.t_access_ns
-     - 87.4 ns
-     - 250
-   * - fusepeak.i_unblown_ua
-     - 11.8 uA
-     - 20
-   * - fusepeak.rwl_lead_ns
-     - -2.9 ns
-     - (see below)
-   * - program.i_selected_ma, i_unselected_ua
-     - 29.4 mA, 0.55 uA
-     - 25, 10
-   * - power.i_standby_na, e_read_pj
-     - 58.1 nA, 31.6 pJ
-     - 100, 40 (at tt)
-   * - startup.i_fuse_peak_ua, vpp_error_mv
-     - 0.58 uA, 0.057 mV
-     - 10, 50
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trip normal, kohm (2.5)
+     - 0.27
+     - 0.20
+     - 0.17
+     - 0.12
+     - 0.16
+     - 0.17
+     - 0.20
+   * - trip margin low and high, kohm (6 to 16)
+     - 10.94, 11.34
+     - 8.19, 9.46
+     - 8.19, 8.80
+     - 8.49, 8.80
+     - 10.17, 10.55
+     - 11.76, 12.19
+     - 7.90, 8.19
+   * - access time, ns (250)
+     - 75.8
+     - 51.2
+     - 43.8
+     - 56.4
+     - 55.6
+     - 62.5
+     - 79.8
+   * - shortest working t_SAE, ns (75)
+     - 70.1
+     - 46.9
+     - 40.9
+     - 51.2
+     - 49.5
+     - 59.8
+     - 52.9
+   * - intact-fuse peak, uA (20)
+     - 11.8
+     - 12.2
+     - 14.8
+     - 11.5
+     - 14.9
+     - 15.6
+     - 17.8
+   * - RWL low to RD fall, ns (-10)
+     - -2.7
+     - 8.0
+     - 24.7
+     - 8.1
+     - 18.2
+     - 9.1
+     - 18.5
+   * - program current, mA (25)
+     - 29.4
+     - 30.4
+     - 34.0
+     - 30.3
+     - 33.4
+     - 30.4
+     - 33.4
+   * - unselected fuse current, uA (10)
+     - 0.55
+     - 0.77
+     - 1.02
+     - 0.61
+     - 0.82
+     - 0.60
+     - 1.03
+   * - standby current, nA (100 at tt)
+     - 57.0
+     - 1,317
+     - 2.9
+     - 94.5
+     - 1.6
+     - 2,460
+     - 1.2
+   * - read energy, pJ (40 at tt)
+     - 29.0
+     - 32.9
+     - 44.8
+     - 29.6
+     - 28.8
+     - 49.6
+     - 26.4
+   * - start-up fuse current, uA (10)
+     - 0.58
+     - 0.66
+     - 0.83
+     - 0.61
+     - 0.55
+     - 0.65
+     - 0.81
+   * - start-up VPP error, mV (50)
+     - 0.06
+     - 0.19
+     - 0.03
+     - 0.74
+     - 0.0001
+     - 0.19
+     - 0.01
 
-Every block worked there and met every limit, with one exception that the limits do not
-cover. RWL fell below 0.5 V only 2.9 ns after RD fell, while the datasheet then allowed MRG
-and DIN to change as RD fell. A change while RWL is up moves a bypass with the read device
-still on. The hold is now 10 ns, and the row ``mode_hold_cover`` in
-``signoff/hesfuse.toml`` keeps the case: ``fusepeak.rwl_lead_ns`` at least -10 ns at ss and
-fs, 105 C.
-
-Not run
--------
-
-The other six crossings, and the core bench at every crossing, were not run on any
-version of the design. They stay on signoff/pending until they are.
+Every row that holds at the locked corners holds at the crossings. Standby current and
+read energy are stated at the typical corner only: hot and fast the leakage reaches
+2.5 uA, and at 1.98 V a read takes up to 50 pJ, which a datasheet gives as maximum
+values over the corners. The intact-fuse peak is highest at ss with low resistance and
+cold (17.8 uA), not at ff, where its row is set, because the low-resistance reference
+and fuse path meet a slow read device. RWL falls below 0.5 V only 2.7 ns after RD at
+ss_hot, which the row ``mode_hold_cover`` in ``signoff/hesfuse.toml`` keeps (ss and fs,
+105 C), since the hold of MRG and DIN is 10 ns.
 
 IBIAS range
 -----------
