@@ -175,10 +175,9 @@ extracted core, every bench once, no mismatch). The core bench ran at each cross
 
 Every row that holds at the locked corners holds at the crossings. Standby current and
 read energy are stated at the typical corner only: hot and fast the leakage reaches
-2.5 uA, and at 1.98 V a read takes up to 50 pJ, which a datasheet gives as maximum
-values over the corners. The intact-fuse peak is highest at ss with low resistance and
-cold (17.8 uA), not at ff, where its row is set, because the low-resistance reference
-and fuse path meet a slow read device. RWL falls below 0.5 V only 2.7 ns after RD at
+2.5 uA, and at 1.98 V a read takes up to 50 pJ, so the datasheet must give their maximum
+over the corners as well. The intact-fuse peak is highest at ss with low resistance and
+cold (17.8 uA), not at ff where its row is set; the reason was not traced. RWL falls below 0.5 V only 2.7 ns after RD at
 ss_hot, which the row ``mode_hold_cover`` in ``signoff/hesfuse.toml`` keeps (ss and fs,
 105 C), since the hold of MRG and DIN is 10 ns.
 
