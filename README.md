@@ -109,6 +109,10 @@ sense amplifiers and, for the margin trip, in the load mirrors (doc/offset.rst).
 tighter than the locked limits that are not met yet (margin trip 7 to 15 kohm at 3 sigma,
 read energy 32 pJ, the CI budget) are listed in signoff/pending with their figures.
 
+Run F, the same on commit eb6e2bf (the trip bench repeats a read that did not start idle,
+which none did), gave the same figures in 1,293 s and 9,475 CPU-s, with the trip bench at
+7,008 s. The two runs show how much the CPU time of one design varies here.
+
 `.ci/run` prints the simulation time of every bench, summed over its runs. In run E the
 trip bench took 7,743 s (85 runs of 91 s), the macro bench 1,098, program 715, access 506,
 fusepeak 359, startup 212 and power 48 with its fault, and the drawn core's configuration
