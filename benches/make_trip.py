@@ -26,8 +26,8 @@ NORMAL = (6, 112, 2500)
 MARGIN = (5, 5500, 17500)
 # no time step over 4 ns while the sense lines settle
 STEP = "1n $&t_stop 0 4n"
-# more than 0 where a read did not start from the idle state: bias off and the input switches closed
-BUSY = "pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])"
+# 1 where a read did not start from the idle state: bias off and the input switches closed
+BUSY = "pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))"
 
 
 def bisection(name, reads, low, high, alters):
@@ -40,10 +40,7 @@ def bisection(name, reads, low, high, alters):
         f"while step < {reads}",
         "  let point = sqrt(low*high)",
     ]
-    lines += ["  " + line for line in alters]
-    lines += [
-    ]
-    lines += ["  " + line for line in read()]
+    lines += ["  " + line for line in alters + read()]
     lines += [
         "  let last = length(time) - 1",
         "  let half = v(vdd)[last]/2",
@@ -95,17 +92,21 @@ def read():
     ]
 
 
+def amplifier(bit):
+    """Prefix of a bit's sense-amplifier nets in the extracted core."""
+    pair, side = divmod(bit, 2)
+    return f"xcp{pair}.xsa{'ab'[side]}"
+
+
 def set_clear(bit):
     """The StrongARM outputs' difference of one bit at the read's last point."""
-    pair, side = divmod(bit, 2)
-    node = f"xcp{pair}.xsa{'ab'[side]}"
+    node = amplifier(bit)
     return f"v({node}_set)[last] - v({node}_clear)[last]"
 
 
 def decided(bit):
     """Bench expression true once a bit's StrongARM has decided and DOUT has followed."""
-    pair, side = divmod(bit, 2)
-    node = f"xcp{pair}.xsa{'ab'[side]}"
+    node = amplifier(bit)
     split = f"(v({node}_set) - v({node}_clear))"
     dout = f"(v(dout{bit}) - 0.5*v(vdd))"
     return f"(abs{split} > 0.5*v(vdd)) && (abs{dout} > 0.4*v(vdd)) && ({split}*{dout} > 0)"

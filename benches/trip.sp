@@ -86,14 +86,14 @@ alter @v.xarr.xt7.xfuse.vstart[dc] = $&ohm
 let ohm = r_twin
 alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
 tran 1n $&t_stop 0 4n
-let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
 if busy > 0
   set plotname = $curplot
   destroy $plotname
   option bypass=0
   tran 1n $&t_stop 0 4n
   option bypass=1
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
 end
 let last = length(time) - 1
 let half = v(vdd)[last]/2
@@ -183,14 +183,14 @@ while step < 6
   let ohm = (1 - pol[7])*point[7] + pol[7]*r_twin
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   if busy > 0
     set plotname = $curplot
     destroy $plotname
     option bypass=0
     tran 1n $&t_stop 0 4n
     option bypass=1
-    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+    let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
@@ -295,14 +295,14 @@ while step < 5
   let ohm = r_twin
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   if busy > 0
     set plotname = $curplot
     destroy $plotname
     option bypass=0
     tran 1n $&t_stop 0 4n
     option bypass=1
-    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+    let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
@@ -407,14 +407,14 @@ while step < 5
   let ohm = point[7]
   alter @v.xarr.xc7.xfuse.vstart[dc] = $&ohm
   tran 1n $&t_stop 0 4n
-  let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+  let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   if busy > 0
     set plotname = $curplot
     destroy $plotname
     option bypass=0
     tran 1n $&t_stop 0 4n
     option bypass=1
-    let busy = pos(0.9*v(vdd)[0] - v(vbp)[0]) + pos(0.9*v(vdd)[0] - v(satrack)[0])
+    let busy = pos(0.9*v(vdd)[0] - min(v(vbp)[0], v(satrack)[0]))
   end
   let last = length(time) - 1
   let half = v(vdd)[last]/2
