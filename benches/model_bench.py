@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""hesfuse model bench: the real-number model against the transistors at one corner.
+
+Block runs on the read path give the model its parameters: operating points in the read
+state for each side's load current, read device, bypass and reference, and two reads for
+the timing, the supply current and each amplifier's offset. The bench then runs the
+model in Icarus for every bit's margin trip and searches the same trips on the
+transistors, and prints the largest difference in percent.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+
+import make_trip  # noqa: E402
+from measure import model as measure  # noqa: E402
+
+# margin search of the transistors: 6 reads from 2.5 to 50 kohm leave a 4.8% bracket,
+# wide enough that a trip moved by a factor of two either way stays inside
+MARGIN = (6, 2500, 50000)
+# operating points of the static read path: (name, MRG, DIN, true ohm, complement ohm)
+OPERATING_POINTS = (
+    ("margin_1", 1, 1, 10e3, 100),
+    ("margin_0", 1, 0, 100, 10e3),
+    ("normal", 0, 0, 40e3, 40e3),
+)
+# timing read: every true fuse blown, so every DOUT rises from its start at 0
+BLOWN = 50e3
+
+
+def sense_nodes(bit):
+    """SL and SLB of a bit in the extracted core."""
+    pair, side = divmod(bit, 2)
+    column = "ab"[side]
+    return f"xcp{pair}.sl{column}", f"xcp{pair}.slb{column}"
+
+
+def hold_nodes(bit):
+    node = make_trip.amplifier(bit)
+    return f"{node}_hold", f"{node}_holdb"
+
+
+def inline(path):
+    """A deck file with its .include lines replaced by the files, relative to it."""
+    lines = []
+    folder = os.path.dirname(path)
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:1] == [".include"]:
+                lines += inline(os.path.normpath(os.path.join(folder, words[1])))
+            else:
+                lines.append(line.rstrip("\n"))
+    return lines
+
+
+def waveform_vectors():
+    vectors = ["v(rd)", "v(saenb)", "v(pre)", "v(sareset)", "v(vdd)", "p_supply"]
+    for bit in range(8):
+        vectors += [f"v({node})" for node in sense_nodes(bit) + hold_nodes(bit)]
+        vectors.append(f"v(dout{bit})")
+    return vectors
+
+
+def static_point(name, mrg, din, true_ohm, complement_ohm):
+    lines = [f"* operating point {name}", f"let level = {mrg}*supply", "alter vmrg dc = $&level",
+             f"let level = {din}*supply", "alter vdin dc = $&level"]
+    lines += make_trip.fuse_alters(str(true_ohm), str(complement_ohm))
+    lines += ["op"]
+    state = ["pre", "ldenb", "rwl", "vbp", "fsource"]
+    lines += [f"let {node}_op = v({node})" for node in state]
+    lines.append(f"echo \"state {name} " + " ".join(f"$&{node}_op" for node in state)
+                 + "\" >> $records")
+    for bit in range(8):
+        nodes = (sense_nodes(bit)[0], f"bl{bit}", f"xarr.xt{bit}.fn",
+                 sense_nodes(bit)[1], f"blb{bit}", f"xarr.xc{bit}.fn")
+        lines += [f"let node{index} = v({node})" for index, node in enumerate(nodes)]
+        lines.append(f"echo \"op {name} {bit} {true_ohm} $&node0 $&node1 $&node2"
+                     f" {complement_ohm} $&node3 $&node4 $&node5\" >> $records")
+    lines += ["set plotname = $curplot", "setplot const", "destroy $plotname"]
+    return lines
+
+
+def timing_read(name, true_ohms, complement_ohms):
+    lines = [f"* {name} read, normal mode", "alter vmrg dc = 0", "alter vdin dc = 0"]
+    for bit in range(8):
+        lines += [f"alter @v.xarr.xt{bit}.xfuse.vstart[dc] = {true_ohms[bit]}",
+                  f"alter @v.xarr.xc{bit}.xfuse.vstart[dc] = {complement_ohms[bit]}"]
+    lines += make_trip.read()
+    lines += ["let not_idle = not_idle + busy",
+              "let p_supply = -v(vdd)*i(vvdd) + v(ibias)*i(vibias)",
+              f"wrdata {name}_read.txt " + " ".join(waveform_vectors()),
+              "set plotname = $curplot", "setplot const", "let not_idle = {$plotname}.not_idle",
+              "destroy $plotname"]
+    return lines
+
+
+def deck_lines(header, netlist):
+    lines = [
+        "hesfuse model bench: block runs and margin search on the read path",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    lines += inline(os.path.join(ROOT, "benches", "hesfuse_readpath.inc"))
+    lines += [
+        "",
+        ".option klu bypass=1 gmin=1e-11",
+        ".param t_start = 5n",
+        ".param t_stop = {t_start + t_rd}",
+        ".csparam t_stop = {t_stop} supply = {vdd}",
+        "Vvdd VDD 0 {vdd}",
+        "* RD is held high by Vrdop for the operating points of the read state",
+        "Vrd rd_pwl 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})",
+        "Vrdop rd_drv rd_pwl 0",
+        "Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)",
+        "Vmrg mrg_drv 0 0",
+        "Vdin din_drv 0 0",
+        "Bdone done 0 V = ((time < t_stop - 1n) && "
+        + " &&\n+ ".join(make_trip.decided(bit) for bit in range(8)) + ") ? 1 : 0",
+    ]
+    for pair in range(4):
+        for side in "ab":
+            lines.append(f".ic v(xcp{pair}.xsa{side}_q)=0 v(xcp{pair}.xsa{side}_qb)={{vdd}}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set records = model_records.txt",
+        "let r_twin = 100",
+        "let not_idle = 0",
+        "echo \"hesfuse_model_records 1\" > $records",
+        "",
+        "let level = supply",
+        "alter vrdop dc = $&level",
+    ]
+    for point in OPERATING_POINTS:
+        lines += static_point(*point)
+    lines += ["alter vrdop dc = 0", ""]
+    twin = [make_trip.R_TWIN] * 8
+    lines += timing_read("balanced", twin, twin)
+    lines += timing_read("blown", [BLOWN] * 8, twin)
+    lines += ["", "stop when v(done) > 0.5"]
+    for polarity in (1, 0):
+        lines += [
+            "",
+            f"* margin search, DIN = {polarity}",
+            f"let pol = vector(8)*0 + {polarity}",
+            "let level = supply",
+            "alter vmrg dc = $&level",
+            f"let level = {polarity}*supply",
+            "alter vdin dc = $&level",
+        ]
+        lines += make_trip.bisection(f"margin_{polarity}", *MARGIN,
+                                     make_trip.fuse_alters("point[{bit}]" if polarity else "r_twin",
+                                                           "r_twin" if polarity else "point[{bit}]"))
+    lines += ["", "echo \"idle $&not_idle\" >> $records", "echo \"end\" >> $records", ".endc", ".end"]
+    return lines
+
+
+def run(command, folder, log, environment=None):
+    with open(os.path.join(folder, log), "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                env=environment)
+    if result.returncode:
+        raise measure.ModelError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
+
+
+def spice(folder, header, netlist):
+    with open(os.path.join(folder, "model.sp"), "w") as handle:
+        handle.write("\n".join(deck_lines(header, netlist)) + "\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                     "set ngbehavior=hsa\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+    run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", environment)
+
+
+def icarus(folder, parameters):
+    sources = [os.path.join(ROOT, "model", name)
+               for name in ("hesfuse_model.sv", "hesfuse_trip_tb.sv")]
+    run(["iverilog", "-g2012", "-o", "trip_tb.vvp"] + sources, folder, "iverilog.log")
+    run(["vvp", "-n", "trip_tb.vvp", f"+hesfuse_params={parameters}"], folder, "model.log")
+    with open(os.path.join(folder, "model.log")) as handle:
+        return measure.read_model_trips(handle.read())
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: bench environment incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        spice(folder, header, netlist)
+        records = measure.read_records(os.path.join(folder, "model_records.txt"), vdd)
+        waves = {name: measure.read_waveforms(os.path.join(folder, f"{name}_read.txt"))
+                 for name in ("balanced", "blown")}
+        parameters = measure.parameters(records, waves, vdd)
+        path = os.path.join(folder, "hesfuse_params.txt")
+        measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""))
+        model = icarus(folder, path)
+        transistor = measure.transistor_trips(records, vdd)
+        result = measure.compare(model, transistor)
+    except measure.ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
