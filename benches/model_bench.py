@@ -20,14 +20,15 @@ sys.path.insert(0, ROOT)
 import make_trip  # noqa: E402
 from measure import model as measure  # noqa: E402
 
-# margin search of the transistors: 6 reads from 2.5 to 50 kohm leave a 4.8% bracket,
-# wide enough that a trip moved by a factor of two either way stays inside
-MARGIN = (6, 2500, 50000)
-# operating points of the static read path: (name, MRG, DIN, true ohm, complement ohm)
+# margin search of the transistors: 7 reads from 100 ohm to 50 kohm leave a 5.0% bracket,
+# wide enough that a margin read which has lost its reference still trips inside
+MARGIN = (7, 100, 50000)
+# operating points of the blocks in the read state: (name, true bypass, complement bypass,
+# true ohm, complement ohm), a bypass 1 when closed
 OPERATING_POINTS = (
-    ("margin_1", 1, 1, 10e3, 100),
-    ("margin_0", 1, 0, 100, 10e3),
-    ("normal", 0, 0, 40e3, 40e3),
+    ("margin_1", 1, 0, 10e3, 100),
+    ("margin_0", 0, 1, 100, 10e3),
+    ("normal", 1, 1, 40e3, 40e3),
 )
 # timing read: every true fuse blown, so every DOUT rises from its start at 0
 BLOWN = 50e3
@@ -67,9 +68,10 @@ def waveform_vectors():
     return vectors
 
 
-def static_point(name, mrg, din, true_ohm, complement_ohm):
-    lines = [f"* operating point {name}", f"let level = {mrg}*supply", "alter vmrg dc = $&level",
-             f"let level = {din}*supply", "alter vdin dc = $&level"]
+def static_point(name, bypass_true, bypass_complement, true_ohm, complement_ohm):
+    lines = [f"* operating point {name}", f"let level = {bypass_true}*supply",
+             "alter vbypt dc = $&level", f"let level = {bypass_complement}*supply",
+             "alter vbypc dc = $&level"]
     lines += make_trip.fuse_alters(str(true_ohm), str(complement_ohm))
     lines += ["op"]
     state = ["pre", "ldenb", "rwl", "vbp", "fsource"]
@@ -83,6 +85,55 @@ def static_point(name, mrg, din, true_ohm, complement_ohm):
         lines.append(f"echo \"op {name} {bit} {true_ohm} $&node0 $&node1 $&node2"
                      f" {complement_ohm} $&node3 $&node4 $&node5\" >> $records")
     lines += ["set plotname = $curplot", "setplot const", "destroy $plotname"]
+    return lines
+
+
+def block_deck_lines(header, netlist):
+    """Bias, column pairs and fuse row with their controls set by the bench, as the
+    control block sets them in a read."""
+    lines = [
+        "hesfuse model bench: operating points of bias, loads and fuse cells",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    lines += inline(os.path.join(ROOT, "cells", "hesfuse_array.spice"))
+    lines += [
+        "",
+        ".option klu gmin=1e-11",
+        ".csparam supply = {vdd}",
+        "Vvdd VDD 0 {vdd}",
+        "Vfs fsource_drv 0 0",
+        "Rfs fsource_drv FSOURCE 2",
+        "",
+        "* IBIAS from a PMOS mirror on its own supply, fed by 1 uA",
+        ".param ibias_ref = 1u",
+        "Vbsup vdd_bench 0 {vdd}",
+        "Iref ibias_gate 0 {ibias_ref}",
+        "XPref ibias_gate ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4",
+        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XPout IBIAS ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4",
+        "+ ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "",
+        "* read state through 1 kohm: bias and loads on, precharge off, word line up,",
+        "* amplifiers idle with their input switches closed",
+    ]
+    for net, level in (("BIASEN", "{vdd}"), ("LDENB", "0"), ("PRE", "0"), ("RWL", "{vdd}"),
+                       ("BYPT", "{vdd}"), ("BYPC", "{vdd}"), ("SATRACK", "{vdd}"),
+                       ("SARESET", "{vdd}"), ("SADRAIN", "{vdd}")):
+        lines += [f"V{net.lower()} {net.lower()}_drv 0 {level}", f"R{net.lower()} {net.lower()}_drv {net} 1k"]
+    lines += ["Xbias VDD 0 IBIAS BIASEN VBP LRDY BRDY hesfuse_bias"]
+    for pair in range(4):
+        first, second = 2 * pair, 2 * pair + 1
+        lines.append(f"Xcp{pair} VDD 0 VBP LDENB PRE BYPT BYPC SATRACK SARESET SADRAIN"
+                     f" BL{first} BLB{first} BL{second} BLB{second} DOUT{first} DOUT{second}"
+                     " hesfuse_colpair")
+    lines += ["Xarr FSOURCE RWL 0 0", make_trip.deck.BIT_LINES,
+              "+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hesfuse_array"]
+    lines += ["", ".control", "set num_threads=1", "set records = model_records.txt",
+              "echo \"hesfuse_model_records 1\" > $records"]
+    for point in OPERATING_POINTS:
+        lines += static_point(*point)
+    lines += [".endc", ".end"]
     return lines
 
 
@@ -102,7 +153,7 @@ def timing_read(name, true_ohms, complement_ohms):
 
 def deck_lines(header, netlist):
     lines = [
-        "hesfuse model bench: block runs and margin search on the read path",
+        "hesfuse model bench: timing reads and margin search on the read path",
         f".include {header}",
         f".include {netlist}",
     ]
@@ -114,9 +165,7 @@ def deck_lines(header, netlist):
         ".param t_stop = {t_start + t_rd}",
         ".csparam t_stop = {t_stop} supply = {vdd}",
         "Vvdd VDD 0 {vdd}",
-        "* RD is held high by Vrdop for the operating points of the read state",
-        "Vrd rd_pwl 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})",
-        "Vrdop rd_drv rd_pwl 0",
+        "Vrd rd_drv 0 PWL(0 0 {t_start} 0 {t_start+1n} {vdd})",
         "Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)",
         "Vmrg mrg_drv 0 0",
         "Vdin din_drv 0 0",
@@ -133,14 +182,8 @@ def deck_lines(header, netlist):
         "set records = model_records.txt",
         "let r_twin = 100",
         "let not_idle = 0",
-        "echo \"hesfuse_model_records 1\" > $records",
         "",
-        "let level = supply",
-        "alter vrdop dc = $&level",
     ]
-    for point in OPERATING_POINTS:
-        lines += static_point(*point)
-    lines += ["alter vrdop dc = 0", ""]
     twin = [make_trip.R_TWIN] * 8
     lines += timing_read("balanced", twin, twin)
     lines += timing_read("blown", [BLOWN] * 8, twin)
@@ -171,13 +214,16 @@ def run(command, folder, log, environment=None):
 
 
 def spice(folder, header, netlist):
-    with open(os.path.join(folder, "model.sp"), "w") as handle:
-        handle.write("\n".join(deck_lines(header, netlist)) + "\n")
+    """The block operating points, then the reads, each a deck of its own."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                      "set ngbehavior=hsa\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    run(["ngspice", "-b", "model.sp"], folder, "ngspice.log", environment)
+    for name, lines in (("blocks", block_deck_lines(header, netlist)),
+                        ("reads", deck_lines(header, netlist))):
+        with open(os.path.join(folder, f"model_{name}.sp"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        run(["ngspice", "-b", f"model_{name}.sp"], folder, f"ngspice_{name}.log", environment)
 
 
 def icarus(folder, parameters):

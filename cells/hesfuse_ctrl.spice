@@ -34,10 +34,15 @@ XPB Y B n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=
 * word-line driver whose edges take about 15 ns at tt into the row
 * Long-channel output devices set the slope on the 16 read gates (about 0.5 pF),
 * so the gate charge of MR leaves through the fuses at a few uA.
-.subckt hesfuse_ctrl_rwldrv A Y VDD VSS
+* At ss, -40 C the long PMOS alone left RWL still rising at the sense edge, and its
+* gate charge through a blown fuse lifted that side by some 3 mV. FINISH (the end of the
+* bias boost) turns on a wide pull-up that takes RWL to VDD while PRE still holds.
+.subckt hesfuse_ctrl_rwldrv A FINISH Y VDD VSS
 XI1 A a1 VDD VSS hesfuse_ctrl_inv
 XN Y a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP Y a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNf A FINISH finishb VDD VSS hesfuse_ctrl_nand2
+XPf Y finishb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends hesfuse_ctrl_rwldrv
 
 .subckt hesfuse_ctrl_slewinv A Y VDD VSS
@@ -91,8 +96,11 @@ XNdr resetmid resetlateb drain_n VDD VSS hesfuse_ctrl_nand2
 XIdr1 drain_n drainb VDD VSS hesfuse_ctrl_inv wn=0.84 wp=1.68
 XIdr2 drainb SADRAIN VDD VSS hesfuse_ctrl_inv wn=3 wp=6
 
-* read end: the loads, PRE and RWL move two gates after the switches have opened
-XId1 SATRACK sd1 VDD VSS hesfuse_ctrl_inv
+* read end: the loads, PRE and RWL move two gates after the drains are released
+* At sf, -40 C an amplifier near its trip regenerates for some 3 ns after the release. Ended
+* on the switch edge, the sense lines fell during that time and turned decisions within
+* 3 mV of the trip the wrong way.
+XId1 SADRAIN sd1 VDD VSS hesfuse_ctrl_inv
 XId2 sd1 sd2 VDD VSS hesfuse_ctrl_inv
 XNac rdok sd2 actb VDD VSS hesfuse_ctrl_nand2
 XIac actb act VDD VSS hesfuse_ctrl_inv
@@ -113,7 +121,7 @@ XIp1 ready_n pre_i VDD VSS hesfuse_ctrl_slewinv
 XIp2 pre_i PRE VDD VSS hesfuse_ctrl_slewinv
 
 * read word line, slew-limited
-XRw act RWL VDD VSS hesfuse_ctrl_rwldrv
+XRw act LRDY RWL VDD VSS hesfuse_ctrl_rwldrv
 
 * reference bypass: margin read puts the reference on the side that must stay intact
 * The bypass closes again only once RWL is below about 0.5 V, where MR is off. Closed earlier, it dumps

@@ -254,8 +254,10 @@ def read_model_trips(text):
             if words[0] == "check":
                 checks[key] = words[3]
             else:
+                # a normal trip at or below zero belongs to the polarity that reads right
+                # at any resistance, so only a margin trip must be positive
                 value = float(words[3])
-                if not value > 0:
+                if not math.isfinite(value) or (words[0] == "margin" and not value > 0):
                     raise ValueError
                 (margin if words[0] == "margin" else normal)[key] = value
         except (ValueError, IndexError):
