@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
 .PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range \
-	$(filter-out macro,$(BENCHES))
+	sequencer flow $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
 macro: benches/macro.sp
@@ -33,6 +33,19 @@ signoff: layout
 # one bench at one corner while designing: make trip CORNER=ss
 $(filter-out macro,$(BENCHES)):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the sequencer's testbench around the model and its reset test, in Icarus
+sequencer:
+	sh tests/sequencer/run.sh seq_bench
+	sh tests/sequencer/run.sh seq_reset
+	@grep -qx 'failures = 0' build/sequencer/seq_bench.log && \
+		grep -qx 'reset_misses = 0' build/sequencer/seq_reset.log && \
+		grep -qx 'unknown_outputs = 0' build/sequencer/seq_reset.log || \
+		{ echo "sequencer: a check failed"; exit 1; }
+
+# the sequencer placed and routed in the stock OpenROAD flow, in build/flow
+flow:
+	sh flow/run_flow.sh
 
 # generated decks and test cases
 decks:

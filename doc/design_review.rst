@@ -291,3 +291,85 @@ bit where a sample stood out.
        and a run with any fails.
      - trip bench ``idle`` record; ``tests/test_trip.py``
 
+
+Review of the sequencer's state machine
+---------------------------------------
+
+The sequencer's document was read by a reviewer who had no part in the design and worked
+its cases by hand, without simulation. Each finding was fixed in the document and then in
+the RTL, and each has a case in the sequencer bench or the reset test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - A supply that stops near 1 V after FSHI falls is invisible to FSHI, and a verify
+       read then sees a stale DOUT that can equal the expected bit (bit 1 of 0xA5 after
+       bit 0's read). The document claimed that a stale DOUT could not pass.
+     - high
+     - The datasheet gives the supply's settling time after FSHI falls (within 10 mV of
+       0 V in 20 us), which the fall wait counts. Before a bit's first pulse a blank
+       margin read with DIN at its value must read the inverse of DIN, so DOUT[A] holds
+       that before each pulse. A bit whose blank read gives DIN is set in ``skipped`` and
+       not pulsed. The claim now covers reads that leave DOUT alone, and a supply that
+       misses its own settling time is named as what the sequencer cannot see.
+     - seq_bench: slow fall held near 1 V with stale DOUT (two cases), bits already
+       programmed, and the check at every PGM rise that DOUT[A] is the inverse of DIN
+   * - 33
+     - A reset in PULSE, PROGRAM_HOLD or a read drops A, DIN and MRG with PGM or RD, which
+       breaks the 100 ns program hold and the 10 ns mode hold.
+     - high
+     - ``rst_n`` clears PGM and the request and ends RD and SAENb at once. A, DIN and MRG
+       are cleared by a six-stage shift register of ``rst_n`` on the clock, at least
+       6 clocks later. The bit under way is then in an unknown state.
+     - seq_reset: resets in the pulse (0.5 ns before a clock edge at 55 MHz, 109.6 ns
+       hold), in blank and verify reads, before RD rises and in PROGRAM_HOLD
+   * - 34
+     - With FSHI high at the start (stuck, or still high after a fault or a reset), the
+       rise wait's run counts at once and a pulse is given without a working supply.
+     - high
+     - The rise wait counts only after it has seen FSHI low, else it times out with
+       ``fault`` = 1. A word now also starts with a wait for FSHI low and settled, which
+       bit 0's blank read needs, and which times out with ``fault`` = 1 too.
+     - seq_bench: FSHI stuck high, FSHI sticks high before the request
+   * - 35
+     - The read's FSHI mark was never cleared, so after one FSHI glitch in a read every
+       later word ended with ``fault`` = 3 at its first check.
+     - medium
+     - The mark is cleared on entry to READ_SETUP.
+     - seq_bench: FSHI glitch in a verify read, and the clean case after it
+   * - 36
+     - The document gave each count as at least 1.1 times its rule, which leaves no
+       margin at a clock 10% fast (PULSE of 11,000 clocks is 200.0 us there).
+     - low
+     - Each state lasts exactly its count, and the counts are PULSE 11,100 and settling
+       560 and 1,120 clocks. The table gives each at 50 and at 55 MHz.
+     - seq_bench: timing rules at their minimum (t_PGM 201.8 us, FSHI rise to PGM rise
+       10.2 us, FSHI fall to RD rise 20.45 us)
+   * - 37
+     - The retry was said to mend a partly blown fuse, which a second pulse does not.
+     - low
+     - The retry covers a pulse that did not start a blow. A fuse that blows only to
+       5 kohm misses both margin reads and is flagged.
+     - seq_bench: fuse that never blows (bit 7 passes on its retry), fuses that blow
+       only to 5 kohm
+   * - 38
+     - MRG changed one clock (20 ns) and DIN two clocks after RD fell, against the 10 ns
+       mode hold.
+     - low
+     - MRG falls 2 clocks and DIN changes 3 clocks after RD falls.
+     - seq_bench: timing rules at their minimum (t_mode,hold 36.4 ns)
+   * - 39
+     - The document did not say whether ``start`` and ``word`` are synchronous to
+       ``clk``.
+     - low
+     - Both are synchronous to ``clk`` and have no synchroniser, which the port table
+       states. The flow times them as synchronous inputs.
+     - seq_flow (input delays on ``start`` and ``word``); seq_bench drives them on the
+       falling clock edge

@@ -96,7 +96,22 @@ writes every row at every corner to build/signoff/hesfuse/spec/table.md.
 | startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run E, extracted core |
 | mode_hold_cover (RWL low to RD fall) | at least -10 ns | -2.7 ns | ss, 105 C | run E, read path with extracted core |
 | trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.49 kohm | fs, 16 samples | run E, extracted core |
-| model_trip, sequencer rows | | not built | | signoff/pending |
+| model_trip | | not built | | signoff/pending |
+
+The sequencer's rows were run on their own with `signoff sim`, not in a whole `signoff run`.
+Its testbench and reset test simulate the RTL in Icarus, the testbench around the
+real-number model of the macro. The flow places and routes it on sky130hd and times it at
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
+and the flow's own extraction. It is 661 cells in 11,842 um2, and the flow took 4 minutes
+and about 350 CPU-s on 2 cores.
+
+| Row | Limit | Value | Source |
+|---|---|---|---|
+| sequencer_bench (seq_bench.failures) | 0 | 0 of 235 checks | Icarus, RTL and model |
+| sequencer_reset (seq_reset.unknown_outputs) | 0 | 0 | Icarus, RTL |
+| sequencer_reset_holds (seq_reset.reset_misses) | 0 | 0 | Icarus, RTL |
+| sequencer_slack (seq_flow.worst_slack_ns) | at least 0 ns | 0.097 ns, hold at fast | routed |
+| sequencer_route (seq_flow.route_violations) | 0 | 0 | routed |
 
 The drawn core is 63.3 x 76.6 um (4,849 um2) for two columns, DRC clean in the kit's
 KLayout deck and in Magic, and LVS-matched by netgen. Its plot is doc/hesfuse_colpair.png.
@@ -124,7 +139,8 @@ a core, and about 1.6 times that with eight runs sharing this machine's 8 MB cac
 ## Building and testing
 
 The project needs ngspice 45, Python 3 with numpy and pytest, a Python with KLayout's
-module ($PYTHON_EXE), Magic and netgen, the sky130A PDK under $PDK_ROOT, and the `signoff`
+module ($PYTHON_EXE), Magic and netgen, Icarus Verilog, OpenROAD with Yosys and the
+OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT, and the `signoff`
 command, which is the project's sign-off. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -137,6 +153,7 @@ failed is on the pending list.
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
+| `make sequencer`, `make flow` | the sequencer's Icarus testbench around the model and its reset test; the sequencer through the stock OpenROAD flow (build/flow), printing its worst slack and route violations |
 
 ## Layout of the repository
 
@@ -147,6 +164,8 @@ failed is on the pending list.
 | layout/ | the klayout.db script that draws hesfuse_colpair |
 | benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
 | measure/ | the trip extractor |
-| tests/ | pytest tests, their cases and the planted faults |
+| tests/ | pytest tests, their cases, the planted faults and the sequencer's testbenches (tests/sequencer/) |
+| rtl/ | the program-and-verify sequencer, hesfuse_sequencer.sv |
+| flow/ | the sequencer's flow configuration, constraints and script |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| doc/ | the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
+| doc/ | the design review, the sequencer's design, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
