@@ -5,7 +5,7 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range \
+.PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range yield \
 	$(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
@@ -76,3 +76,17 @@ bias-range: layout
 		--out build/bias_range | tee build/bias_range.log
 	signoff sim $(CONFIG) trip --corner ff --at ibias_ref=0.8u --samples 16 \
 		--out build/bias_range_mismatch | tee build/bias_range_mismatch.log
+
+# the model's trip yield over 10,000 draws a corner, with the offset and ratio sigma of the trip
+# samples of one CI run: make yield RUN=path, PARAMS for model parameter files held elsewhere
+RUN ?= build/signoff/hesfuse
+YIELD_CORNERS := tt ss ff sf fs
+PARAMS ?= $(foreach corner,$(YIELD_CORNERS),$(RUN)/spec/model/$(corner)/hesfuse_params.txt)
+SAMPLES ?= 16
+yield:
+	mkdir -p build/yield
+	iverilog -g2012 -o build/yield/yield_tb.vvp model/hesfuse_model.sv model/hesfuse_yield_tb.sv
+	@for params in $(PARAMS); do corner=$$(basename $$(dirname $$params)); \
+		python3 measure/spread.py $(RUN)/spec/trip $$corner --params $$params --samples $(SAMPLES) \
+			> build/yield/spread_$$corner.txt || exit 1; done
+	python3 measure/yield_report.py --vvp build/yield/yield_tb.vvp --out build/yield $(PARAMS)

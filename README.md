@@ -136,6 +136,7 @@ failed is on the pending list.
 | `make layout` | draws build/gds/hesfuse_colpair.gds with layout/hesfuse_colpair.py ($PYTHON_EXE, which has KLayout's module) |
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
+| `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
 
 ## Layout of the repository
@@ -146,7 +147,7 @@ failed is on the pending list.
 | models/ | the fuse bench model (the kit has no fuse device) |
 | layout/ | the klayout.db script that draws hesfuse_colpair |
 | benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
-| measure/ | the trip extractor |
+| measure/ | the trip extractor, the spread of its mismatch samples and the model's yield report |
 | tests/ | pytest tests, their cases and the planted faults |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
 | doc/ | the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
