@@ -152,6 +152,7 @@ failed is on the pending list.
 | `make layout` | draws build/gds/hesfuse_colpair.gds with layout/hesfuse_colpair.py ($PYTHON_EXE, which has KLayout's module) |
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
+| `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
 | `make sequencer`, `make flow` | the sequencer's Icarus testbench around the model and its reset test; the sequencer through the stock OpenROAD flow (build/flow), printing its worst slack and route violations |
 
@@ -163,7 +164,7 @@ failed is on the pending list.
 | models/ | the fuse bench model (the kit has no fuse device) |
 | layout/ | the klayout.db script that draws hesfuse_colpair |
 | benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
-| measure/ | the trip extractor |
+| measure/ | the trip extractor, the model bench's measurements, the spread of the trip bench's mismatch samples and the model's yield report |
 | tests/ | pytest tests, their cases, the planted faults and the sequencer's testbenches (tests/sequencer/) |
 | rtl/ | the program-and-verify sequencer, hesfuse_sequencer.sv |
 | flow/ | the sequencer's flow configuration, constraints and script |
