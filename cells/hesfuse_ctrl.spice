@@ -34,15 +34,10 @@ XPB Y B n1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=
 * word-line driver whose edges take about 15 ns at tt into the row
 * Long-channel output devices set the slope on the 16 read gates (about 0.5 pF),
 * so the gate charge of MR leaves through the fuses at a few uA.
-* At ss, -40 C the long PMOS alone left RWL still rising at the sense edge, and its
-* gate charge through a blown fuse lifted that side by some 3 mV. FINISH (the end of the
-* bias boost) turns on a wide pull-up that takes RWL to VDD while PRE still holds.
-.subckt hesfuse_ctrl_rwldrv A FINISH Y VDD VSS
+.subckt hesfuse_ctrl_rwldrv A Y VDD VSS
 XI1 A a1 VDD VSS hesfuse_ctrl_inv
 XN Y a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP Y a1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNf A FINISH finishb VDD VSS hesfuse_ctrl_nand2
-XPf Y finishb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends hesfuse_ctrl_rwldrv
 
 .subckt hesfuse_ctrl_slewinv A Y VDD VSS
@@ -121,7 +116,7 @@ XIp1 ready_n pre_i VDD VSS hesfuse_ctrl_slewinv
 XIp2 pre_i PRE VDD VSS hesfuse_ctrl_slewinv
 
 * read word line, slew-limited
-XRw act LRDY RWL VDD VSS hesfuse_ctrl_rwldrv
+XRw act RWL VDD VSS hesfuse_ctrl_rwldrv
 
 * reference bypass: margin read puts the reference on the side that must stay intact
 * The bypass closes again only once RWL is below about 0.5 V, where MR is off. Closed earlier, it dumps

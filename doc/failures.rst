@@ -180,3 +180,33 @@ the normal trip at ff to 1.72 kohm at mean + 3 sigma. The hold capacitors are 22
 loads on at BRDY with PRE, a faster PRE edge (last stage L 1 um) and an 18 fF kick from LDENB
 onto VBP took the read energy at tt from 36.2 to 31.5 pJ, but the intact-fuse peak rose from
 14.4 to 19.2 uA against 20, which leaves no room for IBIAS above nominal. It was not taken.
+
+**Decisions near the trip turned the wrong way at sf, -40 C (model bench, margin search).** The
+read end (loads off, PRE on, RWL down) began two gates after the input switches opened, while an
+amplifier near its trip still regenerates for about 3 ns after its drains are released. The
+collapsing sense lines turned decisions within 3 mV of the trip: with all eight bits at 7.69 kohm
+every bit read right, at 7.90 kohm every bit read wrong, so the transistor margin trip came out
+7.5 kohm against 8.45 kohm from the operating points and 8.2 to 8.5 kohm in the trip bench, whose
+brackets fell elsewhere. With the read end taken from the drain release both reads follow the
+held difference (-3.4 and -1.3 mV, both 0). Moving PRE and RWL to the drain release and leaving
+the loads on the switch edge did not help, so the loads are the disturbance. The cost is the
+intact-fuse peak at ff, 105 C, 15.2 to 18.6 uA against 20 (fusepeak bench): the peak is where the
+amplifier fires, and the load current is now at its full value there.
+
+**RWL still rising at the sense edge at ss, -40 C (model bench), not mended.** The
+long-channel word-line PMOS has taken RWL only to 1.37 V of 1.62 V when SAENb falls, where the
+read sequence wants it up while PRE holds. Its gate current through a blown 10 kohm fuse lifts
+that sense line by about 3 mV, and the held node, 4 ns behind it, by more, so the margin trip at
+ss comes out 9.9 to 10.4 kohm against 10.9 kohm from the operating points (8.9% model
+difference, limit 10%). A wide PMOS that turned on at the end of the bias boost and finished the
+rise while PRE held took the model difference at ss to 1.7%, but the shortest working t_SAE at
+ss, 105 C rose from 73.5 to 78.7 ns against 75, because the rising word line had been pushing
+charge into the blown bit lines while they settled. It was not taken.
+
+**False operating points in the model bench.** The read state's operating point of the whole
+read path at sf came out with PRE and LDENB at 0.66 V and RWL at 0.78 V, the control logic near
+mid-rail, as in the trip bench before. A second voltage source in series with RD, which raised RD
+for those operating points, then made every transient operating point at ff fall back to true
+gmin stepping (4 minutes a run against 45 s). The operating points now run in a deck of their own
+in which the bench sets the load, precharge, bypass and word-line controls through 1 kohm, and
+the read deck has RD's source alone.

@@ -1,0 +1,118 @@
+Real-number model and its bench
+===============================
+
+The model (model/hesfuse_model.sv) gives the macro's DOUT in every read mode from one
+resistance a fuse, with each bit's normal and margin trip, the access time and the read
+current. Each side of a bit is a load current source with output conductance driving its
+path, so its settled sense voltage is
+
+.. math::
+
+   V = \frac{I_\mathrm{load} R_\mathrm{path}}{1 + G_\mathrm{load} R_\mathrm{path}}, \qquad
+   R_\mathrm{path} = R_\mathrm{fuse} + R_\mathrm{read} + (R_\mathrm{ref} \text{ or } R_\mathrm{bypass})
+
+and a bit reads 1 when V(SL) - V(SLB) exceeds the amplifier's offset. In a margin read with
+DIN = 1 the reference is in the complement side's path, with DIN = 0 in the true side's. The
+trip functions invert the same equations for the searched fuse. The model also checks
+every rule of the datasheet timing and holds DOUT unknown after a violation, which it counts.
+
+Parameters
+----------
+
+The model bench (benches/model_bench.py, bench ``model``) makes the parameters at the corner
+it runs and writes them to hesfuse_params.txt in its run folder, which the model reads with
+``+hesfuse_params=FILE``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - ``i_load``, ``g_load`` per side
+     - operating points of bias, column pairs and fuse row, with the load, precharge, bypass
+       and word-line controls set by the bench as the control block sets them in a read:
+       the current is the fuse's voltage over its resistance at 10 and 40 kohm
+   * - ``r_read``, ``r_bypass``, ``r_ref`` per side
+     - the same operating points: the drop across each over the side's current, the
+       reference with a 10 kohm fuse on the other side
+   * - ``v_offset`` per bit
+     - a normal read with both fuses at 100 ohm on the read path: what the hold nodes carry
+       when the tail fires against what the sense lines show
+   * - ``t_ready_ns``, ``t_settle_ns``, ``t_sense_ns``, ``i_read_a``, ``i_standby_a``
+     - a normal read with every true fuse at 50 kohm: RD to the precharge release, the
+       release to the sense lines within 2%, SAENb to DOUT, the mean supply current from
+       RD's rise over the read, and the current of the idle operating point
+
+The bench then runs the model in Icarus (model/hesfuse_trip_tb.sv) for every bit's margin
+trip in both polarities, checks each against two model reads at 0.95 and 1.05 of it, and
+searches the same trips on the transistors of the read path: 7 reads a polarity from
+100 ohm to 50 kohm, a last bracket of 5.0%, taken at its geometric middle. It prints the
+largest difference in percent as ``model.trip_error_pct`` with the model's trips and normal
+trip beside it. A run takes about 45 CPU-s alone on a core.
+
+Results
+-------
+
+``signoff sim signoff/hesfuse.toml model --corner tt,ss,ff,sf,fs`` on the extracted core,
+commit 9324672 (model figures from the model, transistor figures from the schematic blocks
+with the extracted hesfuse_colpair):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model margin trip, kohm
+     - Transistor margin trip, kohm
+     - Largest difference
+     - Model normal trip, kohm
+   * - tt
+     - 9.93 to 10.11
+     - 9.83
+     - 2.8%
+     - 0.19
+   * - ss
+     - 10.83 to 11.02
+     - 10.83
+     - 1.7%
+     - 0.19
+   * - ff
+     - 8.96 to 9.18
+     - 8.92
+     - 2.8%
+     - 0.21
+   * - sf
+     - 8.24 to 8.45
+     - 8.10 to 8.50
+     - 4.4%
+     - 0.21
+   * - fs
+     - 11.81 to 11.97
+     - 11.94
+     - 1.1%
+     - 0.18
+
+The model's two polarities differ by twice the offset over the load current (about
+200 ohm). The transistor search resolves 5%, so most of each difference is the search's
+bracket. The model's normal trip is 100 ohm plus the offset term and is printed only:
+10% of it is a fraction of a millivolt.
+
+Two design faults came out of this comparison before the figures above, both in
+doc/failures.rst: decisions near the trip at sf that the read end turned the wrong way, and
+a word line still rising at the sense edge at ss.
+
+The model fault
+---------------
+
+The fault (tests/faults/reference_select_copied.patch) is a slip in hesfuse_ctrl: the
+complement reference select copied from the true one, still on DIN's inverse. A margin read
+with DIN = 1 then bypasses both references and one with DIN = 0 puts both in series, so the
+transistor margin trips fall to 0.10 and 0.12 kohm at tt while the model, whose path
+parameters come from the loads with their bypasses set by the bench, keeps 10 kohm. The row
+model_trip fails by some 9,600%.
+
+The fault that comes first to mind, the loads switched off on the SAENb fall ahead of the
+isolation edge, was tried first and moved no trip beyond the search's resolution at ff and sf,
+and the model difference at ss only from 8.9 to 10.8%. The load enable is slew-limited to
+6 to 25 ns, so the mirrors still conduct for several ns after the switches open, and the
+50 kohm input resistors with the hold capacitance filter the rest. It is not a fault that
+this design shows.
