@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
 .PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range \
-	$(filter-out macro,$(BENCHES))
+	noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
 macro: benches/macro.sp
@@ -76,3 +76,17 @@ bias-range: layout
 		--out build/bias_range | tee build/bias_range.log
 	signoff sim $(CONFIG) trip --corner ff --at ibias_ref=0.8u --samples 16 \
 		--out build/bias_range_mismatch | tee build/bias_range_mismatch.log
+
+# sense amplifier noise at tt from .noise, an estimate (benches/noise.toml)
+noise:
+	mkdir -p build
+	signoff sim benches/noise.toml noise --corner tt > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
+	@grep -h "^[a-z_]* = " build/signoff/hesfuse_noise.sim.noise/spec/noise/tt/run.log | grep . || \
+		{ echo "noise: no figures were printed"; exit 1; }
+	@grep -q "^vn_in_uv = [0-9]" build/signoff/hesfuse_noise.sim.noise/spec/noise/tt/run.log || \
+		{ echo "noise: vn_in_uv is missing"; exit 1; }
+
+# datasheet plots from a sign-off run: make plots RUN=path/to/values.csv LABEL="run F, commit eb6e2bf"
+plots:
+	@test -n "$(RUN)" || { echo "plots: give RUN=path/to/values.csv"; exit 1; }
+	python3 measure/plots.py $(RUN) --run "$(or $(LABEL),$(RUN))" --out doc

@@ -123,7 +123,7 @@ a core, and about 1.6 times that with eight runs sharing this machine's 8 MB cac
 
 ## Building and testing
 
-The project needs ngspice 45, Python 3 with numpy and pytest, a Python with KLayout's
+The project needs ngspice 45, Python 3 with numpy and pytest (and matplotlib for `make plots`), a Python with KLayout's
 module ($PYTHON_EXE), Magic and netgen, the sky130A PDK under $PDK_ROOT, and the `signoff`
 command, which is the project's sign-off. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that
@@ -137,6 +137,8 @@ failed is on the pending list.
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
+| `make noise` | the sense amplifier's noise at tt from `.noise` (benches/noise.toml), an estimate |
+| `make plots RUN=path/to/values.csv LABEL="run name"` | the datasheet's trip and program plots from a sign-off run, written into doc/ |
 
 ## Layout of the repository
 
@@ -145,8 +147,8 @@ failed is on the pending list.
 | cells/ | one subcircuit a file, sizes with their reasons |
 | models/ | the fuse bench model (the kit has no fuse device) |
 | layout/ | the klayout.db script that draws hesfuse_colpair |
-| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
-| measure/ | the trip extractor |
+| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` and noise.toml for `make noise` |
+| measure/ | the trip extractor and the datasheet plots |
 | tests/ | pytest tests, their cases and the planted faults |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| doc/ | the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
+| doc/ | the datasheet with its plots, the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
