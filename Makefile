@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
 .PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range yield \
-	sequencer flow $(filter-out macro,$(BENCHES))
+	sequencer flow noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
 macro: benches/macro.sp
@@ -103,3 +103,17 @@ yield:
 		python3 measure/spread.py $(RUN)/spec/trip $$corner --params $$params --samples $(SAMPLES) \
 			> build/yield/spread_$$corner.txt || exit 1; done
 	python3 measure/yield_report.py --vvp build/yield/yield_tb.vvp --out build/yield $(PARAMS)
+
+# sense amplifier noise at tt from .noise, an estimate (benches/noise.toml)
+noise:
+	mkdir -p build
+	signoff sim benches/noise.toml noise --corner tt > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
+	@grep -h "^[a-z_]* = " build/signoff/hesfuse_noise.sim.noise/spec/noise/tt/run.log | grep . || \
+		{ echo "noise: no figures were printed"; exit 1; }
+	@grep -q "^vn_in_uv = [0-9]" build/signoff/hesfuse_noise.sim.noise/spec/noise/tt/run.log || \
+		{ echo "noise: vn_in_uv is missing"; exit 1; }
+
+# datasheet plots from a sign-off run: make plots VALUES=path/to/values.csv LABEL="run F, commit eb6e2bf"
+plots:
+	@test -n "$(VALUES)" || { echo "plots: give VALUES=path/to/values.csv"; exit 1; }
+	python3 measure/plots.py $(VALUES) --run "$(or $(LABEL),$(VALUES))" --out doc

@@ -138,9 +138,9 @@ a core, and about 1.6 times that with eight runs sharing this machine's 8 MB cac
 
 ## Building and testing
 
-The project needs ngspice 45, Python 3 with numpy and pytest, a Python with KLayout's
-module ($PYTHON_EXE), Magic and netgen, Icarus Verilog, OpenROAD with Yosys and the
-OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT, and the `signoff`
+The project needs ngspice 45, Python 3 with numpy and pytest (and matplotlib for `make plots`),
+a Python with KLayout's module ($PYTHON_EXE), Magic and netgen, Icarus Verilog, OpenROAD with
+Yosys and the OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT, and the `signoff`
 command, which is the project's sign-off. Only SIGNOFF PASS,
 the last line of `signoff run`, is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -155,6 +155,8 @@ failed is on the pending list.
 | `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
 | `make sequencer`, `make flow` | the sequencer's Icarus testbench around the model and its reset test; the sequencer through the stock OpenROAD flow (build/flow), printing its worst slack and route violations |
+| `make noise` | the sense amplifier's noise at tt from `.noise` (benches/noise.toml), an estimate |
+| `make plots VALUES=path/to/values.csv LABEL="run name"` | the datasheet's trip and program plots from a sign-off run, written into doc/ |
 
 ## Layout of the repository
 
@@ -163,10 +165,11 @@ failed is on the pending list.
 | cells/ | one subcircuit a file, sizes with their reasons |
 | models/ | the fuse bench model (the kit has no fuse device) |
 | layout/ | the klayout.db script that draws hesfuse_colpair |
-| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; crossings.toml for `make crossings` |
-| measure/ | the trip extractor, the model bench's measurements, the spread of the trip bench's mismatch samples and the model's yield report |
+| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; model_bench.py, the model bench; crossings.toml for `make crossings` and noise.toml for `make noise` |
+| model/ | the real-number model of the macro and its Icarus testbenches |
+| measure/ | the trip extractor, the model bench's measurements, the spread of the trip bench's mismatch samples, the model's yield report and the datasheet plots |
 | tests/ | pytest tests, their cases, the planted faults and the sequencer's testbenches (tests/sequencer/) |
 | rtl/ | the program-and-verify sequencer, hesfuse_sequencer.sv |
 | flow/ | the sequencer's flow configuration, constraints and script |
 | signoff/ | the two sign-off configurations, their locked limits and the pending list |
-| doc/ | the design review, the sequencer's design, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
+| doc/ | the datasheet with its plots, the model and its bench, the sequencer's design, the design review, the design failures, the offset breakdown, the corner crossings and a plot of the drawn core |
