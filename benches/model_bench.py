@@ -61,7 +61,7 @@ def inline(path):
 
 
 def waveform_vectors():
-    vectors = ["v(rd)", "v(saenb)", "v(pre)", "v(sareset)", "v(vdd)", "p_supply"]
+    vectors = ["v(rd)", "v(saenb)", "v(pre)", "v(sareset)", "v(vdd)", "p_supply", "v(rwl)"]
     for bit in range(8):
         vectors += [f"v({node})" for node in sense_nodes(bit) + hold_nodes(bit)]
         vectors.append(f"v(dout{bit})")
@@ -88,9 +88,10 @@ def static_point(name, bypass_true, bypass_complement, true_ohm, complement_ohm)
     return lines
 
 
-def block_deck_lines(header, netlist):
+def block_deck_lines(header, netlist, word_line):
     """Bias, column pairs and fuse row with their controls set by the bench, as the
-    control block sets them in a read."""
+    control block sets them in a read, and the word line at the level it has when SAENb
+    falls."""
     lines = [
         "hesfuse model bench: operating points of bias, loads and fuse cells",
         f".include {header}",
@@ -114,10 +115,10 @@ def block_deck_lines(header, netlist):
         "XPout IBIAS ibias_gate vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 w=2 l=4",
         "+ ad=0.58 as=0.58 pd=4.58 ps=4.58",
         "",
-        "* read state through 1 kohm: bias and loads on, precharge off, word line up,",
-        "* amplifiers idle with their input switches closed",
+        "* read state through 1 kohm: bias and loads on, precharge off, word line at its level",
+        "* at the sense edge, amplifiers idle with their input switches closed",
     ]
-    for net, level in (("BIASEN", "{vdd}"), ("LDENB", "0"), ("PRE", "0"), ("RWL", "{vdd}"),
+    for net, level in (("BIASEN", "{vdd}"), ("LDENB", "0"), ("PRE", "0"), ("RWL", f"{word_line:.4f}"),
                        ("BYPT", "{vdd}"), ("BYPC", "{vdd}"), ("SATRACK", "{vdd}"),
                        ("SARESET", "{vdd}"), ("SADRAIN", "{vdd}")):
         lines += [f"V{net.lower()} {net.lower()}_drv 0 {level}", f"R{net.lower()} {net.lower()}_drv {net} 1k"]
@@ -129,11 +130,10 @@ def block_deck_lines(header, netlist):
                      " hesfuse_colpair")
     lines += ["Xarr FSOURCE RWL 0 0", make_trip.deck.BIT_LINES,
               "+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hesfuse_array"]
-    lines += ["", ".control", "set num_threads=1", "set records = model_records.txt",
-              "echo \"hesfuse_model_records 1\" > $records"]
+    lines += ["", ".control", "set num_threads=1", "set records = model_records.txt"]
     for point in OPERATING_POINTS:
         lines += static_point(*point)
-    lines += [".endc", ".end"]
+    lines += ["echo \"end\" >> $records", ".endc", ".end"]
     return lines
 
 
@@ -201,7 +201,7 @@ def deck_lines(header, netlist):
         lines += make_trip.bisection(f"margin_{polarity}", *MARGIN,
                                      make_trip.fuse_alters("point[{bit}]" if polarity else "r_twin",
                                                            "r_twin" if polarity else "point[{bit}]"))
-    lines += ["", "echo \"idle $&not_idle\" >> $records", "echo \"end\" >> $records", ".endc", ".end"]
+    lines += ["", "echo \"idle $&not_idle\" >> $records", ".endc", ".end"]
     return lines
 
 
@@ -213,16 +213,21 @@ def run(command, folder, log, environment=None):
         raise measure.ModelError(f"{' '.join(command)} exited with {result.returncode}, see {log}")
 
 
-def spice(folder, header, netlist):
-    """The block operating points, then the reads, each a deck of its own."""
+def spice(folder, header, netlist, vdd):
+    """The reads, then the block operating points with the word line where the reads left
+    it at the sense edge; each a deck of its own."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                      "set ngbehavior=hsa\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
-    for name, lines in (("blocks", block_deck_lines(header, netlist)),
-                        ("reads", deck_lines(header, netlist))):
+    with open(os.path.join(folder, "model_records.txt"), "w") as handle:
+        handle.write(measure.HEADER + "\n")
+    decks = [("reads", lambda: deck_lines(header, netlist)),
+             ("blocks", lambda: block_deck_lines(header, netlist, measure.word_line(
+                 *measure.read_waveforms(os.path.join(folder, "blown_read.txt")), vdd)))]
+    for name, lines in decks:
         with open(os.path.join(folder, f"model_{name}.sp"), "w") as handle:
-            handle.write("\n".join(lines) + "\n")
+            handle.write("\n".join(lines()) + "\n")
         run(["ngspice", "-b", f"model_{name}.sp"], folder, f"ngspice_{name}.log", environment)
 
 
@@ -244,13 +249,14 @@ def main():
         print(f"model: bench environment incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        spice(folder, header, netlist)
+        spice(folder, header, netlist, vdd)
         records = measure.read_records(os.path.join(folder, "model_records.txt"), vdd)
         waves = {name: measure.read_waveforms(os.path.join(folder, f"{name}_read.txt"))
                  for name in ("balanced", "blown")}
         parameters = measure.parameters(records, waves, vdd)
         path = os.path.join(folder, "hesfuse_params.txt")
-        measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""))
+        measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""),
+                                 measure.word_line(*waves["blown"], vdd))
         model = icarus(folder, path)
         transistor = measure.transistor_trips(records, vdd)
         result = measure.compare(model, transistor)

@@ -1,7 +1,8 @@
 """Model parameters from the model bench's block runs, and the model against the transistors.
 
 The operating points give each side's current as the fuse's voltage over its resistance,
-and the read device, bypass and reference as the drop across each over that current.
+and the read device, bypass and reference as the drop across each over that current, with
+the word line at the level that the blown read shows at the sense edge.
 The load falls off with its output conductance, which the 10 kohm and 40 kohm points
 bracket. The balanced read gives each amplifier's offset: what its hold nodes carry
 when the tail fires, against what the sense lines show. The blown read gives the
@@ -92,7 +93,7 @@ def read_records(path, vdd):
         if name not in states:
             raise ModelError(f"{path}: no state line of operating point {name}")
         pre, ldenb, rwl, _, _ = states[name]
-        if not (pre < 0.1 * vdd and ldenb < 0.1 * vdd and rwl > 0.9 * vdd):
+        if not (pre < 0.1 * vdd and ldenb < 0.1 * vdd and rwl > 0.5 * vdd):
             raise ModelError(f"{path}: operating point {name} is not the read state"
                              f" (PRE {pre:.3g} V, LDENB {ldenb:.3g} V, RWL {rwl:.3g} V)")
         missing = [bit for bit in range(8) if bit not in points[name]]
@@ -139,11 +140,11 @@ def value_at(time, wave, when):
 
 
 # columns of the waveform file, in the order the bench writes them
-RD, SAENB, PRE, SARESET, VDD, POWER = range(6)
+RD, SAENB, PRE, SARESET, VDD, POWER, RWL = range(7)
 
 
 def bit_columns(bit):
-    base = 6 + 5 * bit
+    base = 7 + 5 * bit
     return {"sl": base, "slb": base + 1, "hold": base + 2, "holdb": base + 3, "dout": base + 4}
 
 
@@ -182,6 +183,13 @@ def timing(time, waves, vdd):
     }
 
 
+def word_line(time, waves, vdd):
+    """RWL when SAENb falls, in volts. At ss and sf, -40 C it is still rising there."""
+    saenb_fall = crossing(time, waves[:, SAENB], vdd / 2, False,
+                          after=crossing(time, waves[:, RD], vdd / 2, True))
+    return value_at(time, waves[:, RWL], saenb_fall)
+
+
 def offsets(time, waves, vdd):
     """Each amplifier's offset from the balanced read, in volts."""
     fire = crossing(time, waves[:, SARESET], vdd / 2, False,
@@ -196,7 +204,9 @@ def offsets(time, waves, vdd):
 
 
 def path_parameters(points, fsource):
-    """Load, read device, bypass and reference of each side, from the operating points."""
+    """Load, read device, bypass and reference of each side, from the operating points.
+    The read device's resistance is taken with the side blown (10 kohm) and intact
+    (100 ohm), which sets how its conductance falls with the fuse's drop."""
     parameters = {}
     for bit in range(8):
         sides = {}
@@ -204,21 +214,27 @@ def path_parameters(points, fsource):
             values = points[name][bit]
             for index, side in ((0, "t"), (4, "c")):
                 ohm, sense, bit_line, fuse_node = values[index:index + 4]
-                current = (fuse_node - fsource[name]) / ohm
+                drop = fuse_node - fsource[name]
+                current = drop / ohm
                 if not current > 0:
                     raise ModelError(f"{name} bit {bit}: no current through the {side} fuse")
                 sides[(name, side)] = (current, sense, (bit_line - fuse_node) / current,
-                                       (sense - bit_line) / current)
-        for side, reference_point, bypass_point in (("t", "margin_0", "margin_1"),
-                                                    ("c", "margin_1", "margin_0")):
-            low = sides[(bypass_point, side)]
+                                       (sense - bit_line) / current, drop)
+        for side, intact_point, blown_point in (("t", "margin_0", "margin_1"),
+                                                ("c", "margin_1", "margin_0")):
+            blown, intact = sides[(blown_point, side)], sides[(intact_point, side)]
             high = sides[("normal", side)]
-            conductance = (low[0] - high[0]) / (high[1] - low[1])
+            conductance = (blown[0] - high[0]) / (high[1] - blown[1])
             parameters[f"g_load_{side}{bit}"] = conductance
-            parameters[f"i_load_{side}{bit}"] = low[0] + conductance * low[1]
-            parameters[f"r_read_{side}{bit}"] = (low[2] + sides[(reference_point, side)][2]) / 2
-            parameters[f"r_bypass_{side}{bit}"] = low[3]
-            parameters[f"r_ref_{side}{bit}"] = sides[(reference_point, side)][3]
+            parameters[f"i_load_{side}{bit}"] = blown[0] + conductance * blown[1]
+            # 1/r falls linearly with the fuse's drop: 1/r = (1 - drop / v_read) / r_read
+            fall = 1 / intact[2] - 1 / blown[2]
+            at_zero = 1 / intact[2] + fall * intact[4] / (blown[4] - intact[4])
+            parameters[f"r_read_{side}{bit}"] = 1 / at_zero
+            parameters[f"v_read_{side}{bit}"] = (
+                at_zero * (blown[4] - intact[4]) / fall if fall > 0 else 1.0e6)
+            parameters[f"r_bypass_{side}{bit}"] = blown[3]
+            parameters[f"r_ref_{side}{bit}"] = intact[3]
     return parameters
 
 
@@ -231,9 +247,11 @@ def parameters(records, waves, vdd):
     return result
 
 
-def write_parameters(path, parameters, corner):
+def write_parameters(path, parameters, corner, word_line=None):
     with open(path, "w") as handle:
         handle.write(f"# hesfuse model parameters, corner {corner}, written by benches/model_bench.py\n")
+        if word_line is not None:
+            handle.write(f"# read device taken with RWL at {word_line:.4f} V, its level at the sense edge\n")
         for name, value in parameters.items():
             handle.write(f"{name} {value:.6g}\n")
 

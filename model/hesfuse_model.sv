@@ -51,6 +51,8 @@ module hesfuse_model (
   real g_load_c [8] = `HESFUSE_EIGHT(1.0e-7);
   real r_read_t [8] = `HESFUSE_EIGHT(200.0);
   real r_read_c [8] = `HESFUSE_EIGHT(200.0);
+  real v_read_t [8] = `HESFUSE_EIGHT(1.0e6);
+  real v_read_c [8] = `HESFUSE_EIGHT(1.0e6);
   real r_bypass_t [8] = `HESFUSE_EIGHT(110.0);
   real r_bypass_c [8] = `HESFUSE_EIGHT(110.0);
   real r_ref_t [8] = `HESFUSE_EIGHT(10.0e3);
@@ -72,18 +74,27 @@ module hesfuse_model (
   real e_read_pj = 0.0;
 
   // sense voltages
-  function automatic real sense_v(real i_load, real g_load, real r_path);
-    return i_load * r_path / (1.0 + g_load * r_path);
+  // The read device is in triode with its gate at the word line's level at the sense edge.
+  // Its conductance falls with its source voltage (the fuse's drop), reaching zero v_read
+  // above VSS: r = r_read / (1 - V_fuse / v_read), with V_fuse = I * R_fuse.
+  function automatic real sense_v(real r_fuse, real i_load, real g_load, real r_read, real v_read,
+                                  real r_rest);
+    real current = i_load, r_path = 0.0;
+    repeat (8) begin
+      r_path = r_fuse + r_read / (1.0 - current * r_fuse / v_read) + r_rest;
+      current = i_load / (1.0 + g_load * r_path);
+    end
+    return current * r_path;
   endfunction
 
   function automatic real v_true(int b, logic reference);
-    return sense_v(i_load_t[b], g_load_t[b],
-                   r_true[b] + r_read_t[b] + (reference ? r_ref_t[b] : r_bypass_t[b]));
+    return sense_v(r_true[b], i_load_t[b], g_load_t[b], r_read_t[b], v_read_t[b],
+                   reference ? r_ref_t[b] : r_bypass_t[b]);
   endfunction
 
   function automatic real v_comp(int b, logic reference);
-    return sense_v(i_load_c[b], g_load_c[b],
-                   r_comp[b] + r_read_c[b] + (reference ? r_ref_c[b] : r_bypass_c[b]));
+    return sense_v(r_comp[b], i_load_c[b], g_load_c[b], r_read_c[b], v_read_c[b],
+                   reference ? r_ref_c[b] : r_bypass_c[b]);
   endfunction
 
   function automatic logic read_bit(int b, logic margin, logic din);
@@ -91,26 +102,38 @@ module hesfuse_model (
   endfunction
 
   // trip resistances
-  function automatic real fuse_at_v(real v, real i_load, real g_load, real r_rest);
-    if (i_load - g_load * v <= 0.0)
+  // The fuse that gives sense voltage v solves R + r_read / (1 - I R / v_read) = v / I - r_rest,
+  // a quadratic in R whose smaller root is the one that meets R = v / I - r_read - r_rest
+  // as v_read grows.
+  function automatic real fuse_at_v(real v, real i_load, real g_load, real r_read, real v_read,
+                                    real r_rest);
+    real current, total, a, b, discriminant;
+    current = i_load - g_load * v;
+    if (current <= 0.0)
       return 1.0e9;
-    return v / (i_load - g_load * v) - r_rest;
+    total = v / current - r_rest;
+    a = current / v_read;
+    b = 1.0 + total * a;
+    discriminant = b * b - 4.0 * a * (total - r_read);
+    if (discriminant < 0.0)
+      return 1.0e9;
+    return (b - $sqrt(discriminant)) / (2.0 * a);
   endfunction
 
   function automatic real trip_normal_ohm(int b, int side);
     if (side == 1)
       return fuse_at_v(v_comp(b, 0) + v_offset[b], i_load_t[b], g_load_t[b],
-                       r_read_t[b] + r_bypass_t[b]);
+                       r_read_t[b], v_read_t[b], r_bypass_t[b]);
     return fuse_at_v(v_true(b, 0) - v_offset[b], i_load_c[b], g_load_c[b],
-                     r_read_c[b] + r_bypass_c[b]);
+                     r_read_c[b], v_read_c[b], r_bypass_c[b]);
   endfunction
 
   function automatic real trip_margin_ohm(int b, int din);
     if (din == 1)
       return fuse_at_v(v_comp(b, 1) + v_offset[b], i_load_t[b], g_load_t[b],
-                       r_read_t[b] + r_bypass_t[b]);
+                       r_read_t[b], v_read_t[b], r_bypass_t[b]);
     return fuse_at_v(v_true(b, 1) - v_offset[b], i_load_c[b], g_load_c[b],
-                     r_read_c[b] + r_bypass_c[b]);
+                     r_read_c[b], v_read_c[b], r_bypass_c[b]);
   endfunction
 
   // parameter file
@@ -132,6 +155,8 @@ module hesfuse_model (
     else if (key == "g_load_c") g_load_c[b] = value;
     else if (key == "r_read_t") r_read_t[b] = value;
     else if (key == "r_read_c") r_read_c[b] = value;
+    else if (key == "v_read_t") v_read_t[b] = value;
+    else if (key == "v_read_c") v_read_c[b] = value;
     else if (key == "r_bypass_t") r_bypass_t[b] = value;
     else if (key == "r_bypass_c") r_bypass_c[b] = value;
     else if (key == "r_ref_t") r_ref_t[b] = value;

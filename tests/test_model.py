@@ -15,8 +15,8 @@ def record_text(points=None, searches=None, idle=0, end=True, state=None):
     lines = [model.HEADER]
     points = points or {
         # name: (true ohm, SL, BL, FN, complement ohm, SLB, BLB, FN)
-        "margin_1": (10e3, 0.1064, 0.1040, 0.1020, 100, 0.1030, 0.0030, 0.0010),
-        "margin_0": (100, 0.1030, 0.0030, 0.0010, 10e3, 0.1064, 0.1040, 0.1020),
+        "margin_1": (10e3, 0.1084, 0.1060, 0.1020, 100, 0.1030, 0.0030, 0.0010),
+        "margin_0": (100, 0.1030, 0.0030, 0.0010, 10e3, 0.1084, 0.1060, 0.1020),
         "normal": (40e3, 0.4020, 0.4010, 0.3960, 40e3, 0.4020, 0.4010, 0.3960),
     }
     for name, values in points.items():
@@ -60,15 +60,22 @@ def test_path_parameters_known_answer(tmp_path):
     records = model.read_records(write(tmp_path, record_text()), VDD)
     fsource = {name: 0.0 for name in model.POINTS}
     values = model.path_parameters(records["points"], fsource)
-    # true side at the margin point: 10.2 uA, 1.96 kohm read device, bypass 235 ohm
-    assert values["r_read_t3"] == pytest.approx((0.0020 / 10.2e-6 + 0.0020 / 10.0e-6) / 2)
-    assert values["r_bypass_t3"] == pytest.approx(0.0024 / 10.2e-6)
-    assert values["r_ref_c3"] == pytest.approx(0.1000 / 10.0e-6)
-    assert values["r_ref_t3"] == pytest.approx(0.1000 / 10.0e-6)
-    # 10.2 uA at 0.1064 V and 9.9 uA at 0.402 V
-    conductance = (10.2e-6 - 9.9e-6) / (0.4020 - 0.1064)
+    # true side blown: 10.2 uA, 392 ohm read device at a 0.102 V drop, bypass 235 ohm;
+    # intact: 10 uA, 200 ohm at 1 mV
+    blown, intact = 0.0040 / 10.2e-6, 0.0020 / 10.0e-6
+    fall = 1 / intact - 1 / blown
+    at_zero = 1 / intact + fall * 0.001 / (0.102 - 0.001)
+    for side in "tc":
+        assert values[f"r_read_{side}3"] == pytest.approx(1 / at_zero)
+        assert values[f"v_read_{side}3"] == pytest.approx(at_zero * 0.101 / fall)
+        assert values[f"r_bypass_{side}3"] == pytest.approx(0.0024 / 10.2e-6)
+        assert values[f"r_ref_{side}3"] == pytest.approx(0.1000 / 10.0e-6)
+    # about 0.21 V: the conductance halves near a 0.1 V drop
+    assert 0.2 < values["v_read_t0"] < 0.22
+    # 10.2 uA at 0.1084 V and 9.9 uA at 0.402 V
+    conductance = (10.2e-6 - 9.9e-6) / (0.4020 - 0.1084)
     assert values["g_load_t0"] == pytest.approx(conductance)
-    assert values["i_load_t0"] == pytest.approx(10.2e-6 + conductance * 0.1064)
+    assert values["i_load_t0"] == pytest.approx(10.2e-6 + conductance * 0.1084)
 
 
 def test_transistor_trips_bracket_each_bit(tmp_path):
@@ -111,8 +118,9 @@ def synthetic_read(sense_delay=4e-9, settle=12e-9):
     time = np.linspace(0, 140e-9, 2801)
     step = lambda at, rising: np.clip((time - at) / 1e-9, 0, 1) if rising else 1 - np.clip((time - at) / 1e-9, 0, 1)
     columns = [step(5e-9, True) * VDD, step(95e-9, False) * VDD, step(45e-9, False) * VDD,
-               step(96e-9, False) * VDD, np.full_like(time, VDD), np.full_like(time, 1e-4)]
-    columns[-1][0] = 1.8e-8
+               step(96e-9, False) * VDD, np.full_like(time, VDD), np.full_like(time, 1e-4),
+               np.clip((time - 5e-9) / 100e-9, 0, 1) * VDD]
+    columns[5][0] = 1.8e-8
     for bit in range(8):
         final = 0.5
         sl = np.where(time > 45e-9, final * (1 - np.exp(-(time - 45e-9) / (settle / 3.9))), 0.0)
@@ -130,6 +138,8 @@ def test_timing_and_offsets_of_a_synthetic_read():
     # slowest bit: 4 ns plus 0.7 ns of stagger, both edges 1 ns long
     assert values["t_sense_ns"] == pytest.approx(4.7, abs=0.05)
     assert values["i_standby_a"] == pytest.approx(1e-8)
+    # the word line ramps over 100 ns from RD, so it is at 90% when SAENb falls
+    assert model.word_line(time, waves, VDD) == pytest.approx(0.905 * VDD, rel=0.01)
     offsets = model.offsets(time, waves, VDD)
     assert offsets[3] == pytest.approx(0.0006, abs=1e-6)
     assert offsets[0] == pytest.approx(0.0, abs=1e-9)
