@@ -198,10 +198,13 @@ long-channel word-line PMOS has taken RWL only to 1.37 V of 1.62 V when SAENb fa
 read sequence wants it up while PRE holds. Its gate current through a blown 10 kohm fuse lifts
 that sense line by about 3 mV, and the held node, 4 ns behind it, by more, so the margin trip at
 ss comes out 9.9 to 10.4 kohm against 10.9 kohm from the operating points (8.9% model
-difference, limit 10%). A wide PMOS that turned on at the end of the bias boost and finished the
+difference, limit 10%; 6.0% once the model takes the word line's level). A wide PMOS that turned on at the end of the bias boost and finished the
 rise while PRE held took the model difference at ss to 1.7%, but the shortest working t_SAE at
-ss, 105 C rose from 73.5 to 78.7 ns against 75, because the rising word line had been pushing
-charge into the blown bit lines while they settled. It was not taken.
+ss, 105 C rose from 70.1 to 78.7 ns against 75, because the rising word line had been pushing
+charge into the blown bit lines while they settled. A word-line PMOS of L 1 um instead of 1.6
+gave 1.3% at ss and 3.4% at sf, and 80.4 ns. Neither was taken: with the word line up before PRE
+lets go, a 50 kohm bit line settles to within 10% of its final difference only some 17 ns after
+the release at ss, 105 C, and the sense edge needs a faster release or less bit-line capacitance.
 
 **False operating points in the model bench.** The read state's operating point of the whole
 read path at sf came out with PRE and LDENB at 0.66 V and RWL at 0.78 V, the control logic near
@@ -210,3 +213,13 @@ for those operating points, then made every transient operating point at ff fall
 gmin stepping (4 minutes a run against 45 s). The operating points now run in a deck of their own
 in which the bench sets the load, precharge, bypass and word-line controls through 1 kohm, and
 the read deck has RD's source alone.
+
+**SL beside the amplifier's clear node in the drawn core (fusepeak bench, ff, and the model
+bench, sf).** With the read end on the drain release, the intact-fuse peak at ff, 105 C rose to
+18.6 uA and to about 20.6 uA with IBIAS 20% high. The peak came as the amplifier fired: in channel C3
+the SL track ran beside the clear track and SLB beside set, 0.41 fF each in the extraction, so the
+edge of a decision put about 0.7 fC into the low-impedance intact path and some 7 uA through its
+fuse. The same coupling is how the falling sense lines reached a decision in progress. The
+amplifier controls (SARESET, SADRAIN, SATRACK) now take the tracks beside SL and SLB; they move
+on both sides alike and SARESET falls only after the inputs are isolated. The peak is 16.5 uA, and
+18.5 uA with IBIAS at 1.2 uA.

@@ -9,9 +9,14 @@ path, so its settled sense voltage is
 .. math::
 
    V = \frac{I_\mathrm{load} R_\mathrm{path}}{1 + G_\mathrm{load} R_\mathrm{path}}, \qquad
-   R_\mathrm{path} = R_\mathrm{fuse} + R_\mathrm{read} + (R_\mathrm{ref} \text{ or } R_\mathrm{bypass})
+   R_\mathrm{path} = R_\mathrm{fuse} + \frac{R_\mathrm{read}}{1 - I R_\mathrm{fuse} / V_\mathrm{read}}
+   + (R_\mathrm{ref} \text{ or } R_\mathrm{bypass})
 
-and a bit reads 1 when V(SL) - V(SLB) exceeds the amplifier's offset. In a margin read with
+and a bit reads 1 when V(SL) - V(SLB) exceeds the amplifier's offset. The read device is a
+5 V NMOS in triode whose gate is the word line. Its source sits on the fuse, so its
+conductance falls as the fuse's drop rises, and V_read is the drop at which it would reach
+zero. At ss and sf, -40 C, the word line is still rising when SAENb falls (1.50 V of 1.62 at
+ss), and the read device is taken at that level. In a margin read with
 DIN = 1 the reference is in the complement side's path, with DIN = 0 in the true side's. The
 trip functions invert the same equations for the searched fuse. The model also checks
 every rule of the datasheet timing and holds DOUT unknown after a violation, which it counts.
@@ -32,9 +37,11 @@ it runs and writes them to hesfuse_params.txt in its run folder, which the model
      - operating points of bias, column pairs and fuse row, with the load, precharge, bypass
        and word-line controls set by the bench as the control block sets them in a read:
        the current is the fuse's voltage over its resistance at 10 and 40 kohm
-   * - ``r_read``, ``r_bypass``, ``r_ref`` per side
-     - the same operating points: the drop across each over the side's current, the
-       reference with a 10 kohm fuse on the other side
+   * - ``r_read``, ``v_read``, ``r_bypass``, ``r_ref`` per side
+     - the same operating points, with RWL at its level when SAENb falls in the read with
+       blown fuses: the drop across each over the side's current, the read device with the
+       side blown (10 kohm) and intact (100 ohm), the reference with a 10 kohm fuse on the
+       other side
    * - ``v_offset`` per bit
      - a normal read with both fuses at 100 ohm on the read path: what the hold nodes carry
        when the tail fires against what the sense lines show
@@ -45,7 +52,8 @@ it runs and writes them to hesfuse_params.txt in its run folder, which the model
 
 The bench then runs the model in Icarus (model/hesfuse_trip_tb.sv) for every bit's margin
 trip in both polarities, checks each against two model reads at 0.95 and 1.05 of it, and
-searches the same trips on the transistors of the read path: 7 reads a polarity from
+searches the same trips on the transistors of the read path (the reads run first, since
+the operating points take the word line's level from them): 7 reads a polarity from
 100 ohm to 50 kohm, a last bracket of 5.0%, taken at its geometric middle. It prints the
 largest difference in percent as ``model.trip_error_pct`` with the model's trips and normal
 trip beside it. A run takes about 45 CPU-s alone on a core.
@@ -54,7 +62,7 @@ Results
 -------
 
 ``signoff sim signoff/hesfuse.toml model --corner tt,ss,ff,sf,fs`` on the extracted core,
-commit 9324672 (model figures from the model, transistor figures from the schematic blocks
+commit 2ea8338 (model figures from the model, transistor figures from the schematic blocks
 with the extracted hesfuse_colpair):
 
 .. list-table::
@@ -66,39 +74,47 @@ with the extracted hesfuse_colpair):
      - Largest difference
      - Model normal trip, kohm
    * - tt
-     - 9.93 to 10.11
+     - 9.90 to 10.08
      - 9.83
-     - 2.8%
+     - 2.6%
      - 0.19
    * - ss
-     - 10.83 to 11.02
-     - 10.83
-     - 1.7%
+     - 10.76 to 10.94
+     - 10.32
+     - 6.0%
      - 0.19
    * - ff
-     - 8.96 to 9.18
+     - 8.95 to 9.15
      - 8.92
-     - 2.8%
-     - 0.21
+     - 2.6%
+     - 0.20
    * - sf
-     - 8.24 to 8.45
-     - 8.10 to 8.50
-     - 4.4%
-     - 0.21
+     - 8.20 to 8.41
+     - 7.71
+     - 9.1%
+     - 0.20
    * - fs
-     - 11.81 to 11.97
-     - 11.94
-     - 1.1%
-     - 0.18
+     - 11.72 to 11.87
+     - 11.37
+     - 4.4%
+     - 0.17
 
 The model's two polarities differ by twice the offset over the load current (about
 200 ohm). The transistor search resolves 5%, so most of each difference is the search's
 bracket. The model's normal trip is 100 ohm plus the offset term and is printed only:
 10% of it is a fraction of a millivolt.
 
+At ss and sf the transistors trip 4 to 6% below the model. There the word line is still
+rising at the sense edge and the read device is near cut-off when PRE lets go, so the blown
+side's bit line first charges as if open and then falls back through the read device, and
+the sense lines and the held nodes are still settling when the tail fires. The model takes
+the word line's level, not this settling. A pull-up that finished the word line before PRE
+let go brought both corners within 2% but cost the sense edge (doc/failures.rst), so the
+word line is as drawn and the difference stands.
+
 Two design faults came out of this comparison before the figures above, both in
 doc/failures.rst: decisions near the trip at sf that the read end turned the wrong way, and
-a word line still rising at the sense edge at ss.
+0.4 fF from SL to the amplifier's clear node in the drawn core.
 
 The model fault
 ---------------
