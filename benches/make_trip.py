@@ -125,6 +125,25 @@ def fuse_alters(true_ohm, complement_ohm):
     return lines
 
 
+def margin_searches(search):
+    """Both margin searches: DIN = 1 searches the true fuse, DIN = 0 the complement."""
+    lines = []
+    for polarity in (1, 0):
+        lines += [
+            "",
+            f"* margin search, DIN = {polarity}",
+            f"let pol = vector(8)*0 + {polarity}",
+            "let level = supply",
+            "alter vmrg dc = $&level",
+            f"let level = {polarity}*supply",
+            "alter vdin dc = $&level",
+        ]
+        lines += bisection(f"margin_{polarity}", *search,
+                           fuse_alters("point[{bit}]" if polarity else "r_twin",
+                                       "r_twin" if polarity else "point[{bit}]"))
+    return lines
+
+
 def main():
     lines = [
         "hesfuse trip bench: blown-fuse search of every bit on the read path",
@@ -196,19 +215,7 @@ def main():
     lines += bisection("normal", *NORMAL,
                        fuse_alters("pol[{bit}]*point[{bit}] + (1 - pol[{bit}])*r_twin",
                                    "(1 - pol[{bit}])*point[{bit}] + pol[{bit}]*r_twin"))
-    for polarity in (1, 0):
-        lines += [
-            "",
-            f"* margin search, DIN = {polarity}",
-            f"let pol = vector(8)*0 + {polarity}",
-            "let level = supply",
-            "alter vmrg dc = $&level",
-            f"let level = {polarity}*supply",
-            "alter vdin dc = $&level",
-        ]
-        lines += bisection(f"margin_{polarity}", *MARGIN,
-                           fuse_alters("point[{bit}]" if polarity else "r_twin",
-                                       "r_twin" if polarity else "point[{bit}]"))
+    lines += margin_searches(MARGIN)
     lines += ["", "* reads that started from an operating point other than the idle state",
               "echo \"idle $&not_idle\" >> $records"]
     lines += ["echo \"end\" >> $records", ".endc", ".end"]

@@ -188,19 +188,7 @@ def deck_lines(header, netlist):
     lines += timing_read("balanced", twin, twin)
     lines += timing_read("blown", [BLOWN] * 8, twin)
     lines += ["", "stop when v(done) > 0.5"]
-    for polarity in (1, 0):
-        lines += [
-            "",
-            f"* margin search, DIN = {polarity}",
-            f"let pol = vector(8)*0 + {polarity}",
-            "let level = supply",
-            "alter vmrg dc = $&level",
-            f"let level = {polarity}*supply",
-            "alter vdin dc = $&level",
-        ]
-        lines += make_trip.bisection(f"margin_{polarity}", *MARGIN,
-                                     make_trip.fuse_alters("point[{bit}]" if polarity else "r_twin",
-                                                           "r_twin" if polarity else "point[{bit}]"))
+    lines += make_trip.margin_searches(MARGIN)
     lines += ["", "echo \"idle $&not_idle\" >> $records", ".endc", ".end"]
     return lines
 
