@@ -5,7 +5,7 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest signoff decks cases layout mismatch crossings bias-range yield \
+.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range yield \
 	sequencer flow noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
@@ -17,7 +17,11 @@ macro: benches/macro.sp
 		{ echo "macro: no bytes were printed"; exit 1; }
 
 # what CI runs
-test: pytest signoff
+test: pytest model-test signoff
+
+# the model's own testbenches: every timing rule, program and read, trips against reads
+model-test:
+	$(MAKE) -C model test
 
 pytest:
 	python3 -m pytest -q tests

@@ -3,7 +3,9 @@
 
 Every ngspice run is one thread on a core of its own, so the time from a run's command
 file to the last line of its log is close to its CPU time. The sum over a bench's runs
-(corners, samples and fault reruns) is what that bench costs CI.
+(corners, samples and fault reruns) is what that bench costs CI. A command bench (the model,
+the sequencer's benches and its flow) logs to command.log; the flow runs on two cores, so
+its wall time understates its CPU time.
 """
 
 import argparse
@@ -12,19 +14,22 @@ import sys
 
 
 def bench_times(root):
-    """{bench: (runs, seconds)} for every run.log under root."""
+    """{bench: (runs, seconds)} for every run.log or command.log under root."""
     table = {}
     for folder, _, files in os.walk(root):
-        if "run.log" not in files or "run.log.cmd" not in files:
+        logs = [name for name in ("run.log", "command.log")
+                if name in files and name + ".cmd" in files]
+        if not logs:
             continue
+        log = logs[0]
         parts = os.path.relpath(folder, root).split(os.sep)
         if "spec" not in parts or parts.index("spec") + 1 >= len(parts):
             continue
         bench = parts[parts.index("spec") + 1]
         if "faults" in parts:
             bench += " (faults)"
-        start = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-        end = os.path.getmtime(os.path.join(folder, "run.log"))
+        start = os.path.getmtime(os.path.join(folder, log + ".cmd"))
+        end = os.path.getmtime(os.path.join(folder, log))
         runs, seconds = table.get(bench, (0, 0.0))
         table[bench] = (runs + 1, seconds + max(end - start, 0.0))
     return table

@@ -148,7 +148,7 @@ failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make macro` | programs 0xA5 bit by bit and reads it back at the typical corner, printing the bytes |
-| `make test` | the test command that CI runs: pytest, then the drawn core's layout and `signoff run` whole on signoff/hesfuse_core.toml and on signoff/hesfuse.toml |
+| `make test` | the test command that CI runs: pytest, the model's own testbenches (`make model-test`), then the drawn core's layout and `signoff run` whole on signoff/hesfuse_core.toml and on signoff/hesfuse.toml |
 | `make layout` | draws build/gds/hesfuse_colpair.gds with layout/hesfuse_colpair.py ($PYTHON_EXE, which has KLayout's module) |
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
