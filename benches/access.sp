@@ -8,7 +8,9 @@ hesfuse access bench: read request to valid DOUT at the shortest working t_SAE
 * with no offset resolves but a real one does not.
 
 .include hesfuse_readpath.inc
-.option klu bypass=1
+* No device bypass: with it every read's operating point at ff, -40 C came out with the
+* control logic at mid-rail and VBP at 0.40 V, and the reads started from there.
+.option klu bypass=0
 
 .param fuse_r_t0 = 2.5k fuse_r_t1 = 2.5k fuse_r_t2 = 50k fuse_r_t3 = 50k
 .param fuse_r_c4 = 2.5k fuse_r_c5 = 2.5k fuse_r_c6 = 50k fuse_r_c7 = 50k

@@ -2,7 +2,9 @@ hesfuse macro bench: program a pattern bit by bit and read it back
 * Written by benches/make_macro.py; change that script, not this deck.
 
 .include hesfuse_harness.inc
-.option klu bypass=1
+* no device bypass: with it the idle operating point of the read path can come out
+* with the control logic at mid-rail (access bench, ff, -40 C)
+.option klu bypass=0
 
 .param fuse_t_blow = 1e-07
 

@@ -161,12 +161,14 @@ the bit lines, which PRE still holds at VSS, and once the bias is ready PRE lets
 SLB then settle at 10 uA times each side's path. When SAENb falls, ``hesfuse_ctrl`` opens
 the isolation switches of all eight amplifiers, fires their tails and releases their
 drains, each edge waiting for the one before, so the amplifiers' kickback never reaches a
-fuse. The read ends with the loads off, PRE on and RWL falling. DOUT is valid by the time
-RD falls and holds until the next SAENb fall.
+fuse. Once the drains are released the read ends with the loads off, PRE on and RWL
+falling. DOUT is valid by the time RD falls and holds until the next SAENb fall.
 
 MRG and DIN select the references, so they must not move while RWL is up. RWL falls for
-some time after RD falls (it is still above 0.5 V 2.7 ns after RD at ss, 105 C), which the
-10 ns hold covers.
+some time after RD falls (it is still above 0.5 V about 6 ns after RD at ss, 105 C, and
+7 ns with IBIAS at 0.8 uA), which the 10 ns hold covers. Every read must fire: a read whose
+SAENb never falls ends only when RD falls, and RWL then stays above 0.5 V for up to 50 ns,
+so MRG and DIN must then be held for 50 ns.
 
 Program
 -------

@@ -373,3 +373,67 @@ the RTL, and each has a case in the sequencer bench or the reset test.
        states. The flow times them as synchronous inputs.
      - seq_flow (input delays on ``start`` and ``word``); seq_bench drives them on the
        falling clock edge
+
+Review of the late read end and the core's channel order
+--------------------------------------------------------
+
+Two late changes were read by a reviewer who had no part in them: the read end (loads, PRE,
+RWL, bias) taken from the amplifiers' drain release instead of the switch edge, and SL and
+SLB moved beside the amplifier controls in channel C3 of the drawn core. The reviewer worked
+the edges through the netlists and the extraction by hand and ran the power, fusepeak and
+trip benches at single corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - sf nominal: every bit now trips at 7.62 to 7.90 kohm in a margin read against
+       8.19 to 8.49 before. The bias turns off eight gates after the drain release and its
+       VBP pull-up stops the mirrors within about 1 ns, still inside the 3 ns in which an
+       amplifier near its trip regenerates, so the read end has moved rather than left.
+       Projected on the old spread, mean - 3 sigma would fall to about 6.0 kohm.
+     - high
+     - Run before landing: the trip bench at sf with 16 samples gave mean - 3 sigma
+       6.56 kohm (6.43 before) and a normal trip of 1.11 kohm at mean + 3 sigma (1.33
+       before; 1.54 with the old read end and the new channel order). The read end stays on
+       the drain release; a slower bias turn-off was not tried.
+     - trip bench at sf, 16 samples; model bench at sf
+   * - 41
+     - ff: the intact-fuse peak is 16.5 uA at 1 uA IBIAS and 18.5 uA at 1.2 uA, above the
+       plan's 15 uA budget (limit 20), because the loads now carry their full current
+       when the amplifier fires. The decision edges still reach slin outside the switch
+       (hold to slin 0.78 fF, x to slin 0.42 fF, clear to slin 0.41 fF) and bleed
+       through the 50 kohm resistor into SL.
+     - medium
+     - Not mended. The row and the IBIAS range (0.8 to 1.2 uA) hold. Shielding slin with
+       VSS in channel C4 was not tried.
+     - fusepeak bench at ff, -40 and 105 C; make bias-range
+   * - 42
+     - In channel C3 the new order puts the twisted clear/set crossing beside the moving
+       control tracks: SATRACK couples 1.03 fF to clear and 0.99 fF to set, SADRAIN 0.30
+       and 0.26 fF, a systematic push of some tens of uV at the input when the drains are
+       released. The layout comment claimed the controls reach both sides alike.
+     - low
+     - The comment now says only that they reach SL and SLB alike. A VSS track between the
+       controls and clear/set was not drawn.
+     - core bench; the trip bench's normal trip at every corner
+   * - 43
+     - The datasheet and the timing include still said that RWL is above 0.5 V for 3 ns
+       after RD falls at ss, 105 C. It is about 6 ns now, 7 ns with IBIAS at 0.8 uA.
+     - low
+     - Both updated.
+     - fusepeak bench, rwl_lead_ns (row mode_hold_cover)
+   * - 44
+     - A read whose SAENb never falls ends only with RD. At ss, 105 C RWL then takes about
+       48 ns to fall below 0.5 V, which the 10 ns MRG and DIN hold does not cover. This was
+       so before the change too. The sequencer always fires and holds MRG and DIN for 40 ns.
+     - low
+     - The datasheet says that every read must fire, and that MRG and DIN must be held
+       50 ns after RD for one that does not.
+     - sequencer bench (every read fires); datasheet read timing

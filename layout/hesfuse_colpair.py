@@ -88,7 +88,7 @@ CHANNELS = [
     ("C0", [], ["PRE", ("~", "BYPT", "BYPC")]),
     ("C1", ["VSS", ("BL", "BLB"), ("SL", "SLB")], ["VBP", "LDENB"]),
     ("C2", ["VDD", ("mirrort", "mirrorc"), ("SL", "SLB")], [("BL", "BLB")]),
-    # SL and SLB sit beside the amplifier controls, which move on both sides alike, and not
+    # SL and SLB sit beside the amplifier controls, which reach SL and SLB alike, and not
     # beside clear and set: 0.4 fF from SL to clear put one decision's edge through the
     # intact fuse (about 7 uA at ff) and let the sense lines' fall turn decisions near the trip.
     ("C3", [("slin", "slinb"), ("SL", "SLB")],
