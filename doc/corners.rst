@@ -185,10 +185,14 @@ IBIAS range
 -----------
 
 The loads mirror IBIAS, so the trip resistance moves as 1/IBIAS and the intact-fuse peak
-with IBIAS. ``make bias-range`` runs the fusepeak and trip benches with the bench's
-reference current at 0.8 and 1.2 uA (20% either side of the datasheet's 1 uA) at ff and
-ss, and the trip bench with 16 samples at ff and 0.8 uA. One run was made on the cells of
-commit ``72449e4`` (2026-12-24, extracted core):
+and the read energy with IBIAS. ``make bias-range`` runs the fusepeak and trip benches with
+the bench's reference current at 0.8 and 1.2 uA (20% either side of the datasheet's 1 uA) at
+ff and ss, and the trip bench with 16 samples at ff and 0.8 uA. It was run on the cells of
+commit ``2ea8338`` (2026-12-24, extracted core, read end on the drain release and the new
+channel order of the core); the access bench was run at both ends on ``468f2d6`` (no device
+bypass, same cells), and the power, start-up and macro benches on ``2ea8338`` with
+``signoff sim signoff/hesfuse.toml power startup macro access --corner ff,ss --at
+ibias_ref=0.8u,1.2u --samples 0`` and power at tt. The program bench has no IBIAS.
 
 .. list-table:: Nominal figures at both ends of the IBIAS range
    :header-rows: 1
@@ -200,35 +204,58 @@ commit ``72449e4`` (2026-12-24, extracted core):
      - ss, 1.2 uA
      - Limit
    * - trip.normal_kohm
-     - 0.23
-     - 0.19
-     - 0.19
      - 0.17
+     - 0.15
+     - 0.13
+     - 0.12
      - at most 2.5
    * - trip.margin_min_kohm, margin_max_kohm
-     - 8.80, 9.46
      - 8.80, 9.13
+     - 8.80, 9.13
+     - 10.17, 10.55
      - 9.81, 10.17
-     - 9.46, 9.81
      - 6 to 16
    * - fusepeak.i_unblown_ua, -40 / 105 C
-     - 12.8 / 13.2
-     - 16.8 / 17.2
-     - 10.1 / 10.1
-     - 14.9 / 13.3
+     - 14.6 / 14.5
+     - 18.5 / 18.4
+     - 10.1 / 11.0
+     - 14.9 / 14.2
      - at most 20
    * - fusepeak.rwl_lead_ns, -40 / 105 C
-     - 24.2 / 8.5
-     - 25.3 / 10.3
-     - 17.2 / -3.8
-     - 18.5 / -1.4
+     - 22.9 / 7.0
+     - 24.1 / 8.8
+     - 14.2 / -6.8
+     - 15.6 / -4.4
      - at least -10 (mode_hold_cover)
+   * - access.t_sae_min_ns, -40 / 105 C
+     - 40.9 / 46.0
+     - 43.4 / 46.9
+     - 58.9 / 74.4
+     - 58.0 / 65.8
+     - at most 75 (sense_edge)
+   * - access.t_access_ns, worst
+     - 48.8
+     - 49.7
+     - 80.0
+     - 71.4
+     - at most 250
+   * - macro.errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - startup.i_fuse_peak_ua, vpp_error_mv, worst
+     - 0.83, 0.19
+     - 0.68, 0.19
+     - 0.58, 0.06
+     - 0.63, 0.06
+     - 10, 50
 
-With 16 samples at ff and 0.8 uA, the normal trip's mean + 3 sigma is 1.61 kohm (2.5 kohm
-limit, above the 1.5 kohm goal), the margin trip's mean - 3 sigma 7.26 kohm and mean +
-3 sigma 10.69 kohm. The access bench was run at both ends at ss and fs, where the sense edge is
-slowest. The shortest working t_SAE is 74.4 ns at ss, 105 C and 0.8 uA (75 ns goal, 90 ns
-datasheet t_SAE) and 65.8 ns there at 1.2 uA, and the access time is at most 79.9 ns. The
-trip, fuse-current, access and sense-edge rows therefore hold for IBIAS from 0.8 to
-1.2 uA. The power, program, start-up and macro benches were not run at the ends of the
-range.
+With 16 samples at ff and 0.8 uA, the normal trip's mean + 3 sigma is 1.78 kohm (2.5 kohm
+limit, above the 1.5 kohm goal), the margin trip's mean - 3 sigma 7.19 kohm and mean +
+3 sigma 10.78 kohm. At tt the read energy is 33.3 pJ at 0.8 uA and 40.1 pJ at 1.2 uA, which
+is above the 40 pJ that the specification sets at the nominal 1 uA; standby stays at
+7.3 nA. Every row therefore holds for IBIAS from 0.8 to 1.2 uA except the read energy,
+which holds up to about 1.19 uA. At ff and ss the power bench gave 46.8 to 54.6 pJ and
+2.46 uA standby at ff, 105 C (rows set at tt only, recorded as figures).

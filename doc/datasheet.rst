@@ -253,9 +253,9 @@ Timing
      - the start-up rows are simulated with 1 us ramps
    * - IBIAS
      - 1 uA, 0.8 to 1.2 uA
-     - the trip, fuse current, access and sense-edge figures were recorded at both ends
-       (Corner crossings, section IBIAS range). The power, program, start-up and macro
-       benches were not run there.
+     - every row holds at both ends at ff and ss (Corner crossings, section IBIAS range),
+       but the read energy at tt reaches 40.1 pJ at 1.2 uA, so the 40 pJ row holds up to
+       about 1.19 uA
 
 Electrical characteristics
 --------------------------
