@@ -103,7 +103,7 @@ margin or makes a row unable to fail, *low* is cost or bookkeeping.
        model.
      - low
      - The model is compared on the margin-mode trip.
-     - not built yet (pending)
+     - model bench (model_trip, with the model's normal trip printed beside it)
    * - 12
      - A 28 mA step into 2 ohm of source moves FSOURCE by about 60 mV in under 1 ns,
        which pushes 9 to 10 uA through each unselected FN capacitance.
@@ -116,7 +116,7 @@ margin or makes a row unable to fail, *low* is cost or bookkeeping.
      - high
      - FSHI is brought out as a pin. The sequencer must see FSHI low before each verify
        read and flag a failure when it does not drop within its time-out.
-     - not built yet (the sequencer, pending)
+     - sequencer bench: FSHI stuck high (time-out), slow FSOURCE fall
    * - 14
      - The only functional pattern, 0xA5, reads the same with DOUT reversed, A[0] and
        A[2] swapped or A[1] inverted.
@@ -130,7 +130,7 @@ Review of the first release and of the plan for the next two
 
 The landed first release was read again with its waveforms and CI run, and the plan for
 the drawn core, the model and the sequencer was read for faults between the parts. Rows 21,
-22 and 24 belong to the model and the sequencer, which are not built yet.
+22 and 24 belong to the model and the sequencer, which the third release built.
 
 .. list-table::
    :header-rows: 1
@@ -191,13 +191,16 @@ the drawn core, the model and the sequencer was read for faults between the part
      - FSHI falls with FSOURCE still at 2 to 2.8 V, so a verify read started on FSHI alone
        can keep a stale DOUT.
      - high
-     - The sequencer counts the program supply's settling time after FSHI changes.
-     - not built yet (pending)
+     - The sequencer counts the program supply's settling time after FSHI changes, and
+       reads each bit blank before its first pulse (row 32).
+     - sequencer bench: slow FSOURCE fall held near 1 V after FSHI falls, with a stale
+       DOUT equal to the expected bit
    * - 22
      - Nothing checks the sequencer's read timing against the macro's.
      - medium
      - The model checks every rule of the timing include.
-     - not built yet (pending)
+     - model testbench (every rule one step past and exactly at its minimum); sequencer
+       bench, one case a rule at its minimum
    * - 23
      - 60 CPU-s a trip run does not fit the CI budget.
      - medium
@@ -208,7 +211,7 @@ the drawn core, the model and the sequencer was read for faults between the part
        schematic.
      - medium
      - The model fault goes in a block still simulated from its schematic.
-     - not built yet (pending)
+     - model fault in hesfuse_ctrl (reference select copied), caught by model_trip
    * - 25
      - The energy budget counted 60 ns of load current where the loads ran 100 ns.
      - low

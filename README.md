@@ -35,7 +35,7 @@ on into the bit lines that PRE still holds at VSS, and once the bias is ready (B
 lets go. SL and SLB then settle at 10 uA times each side's path. When SAENb falls,
 ``hesfuse_ctrl`` opens the isolation switches of all eight amplifiers (SATRACK), fires
 their tails (SARESET) and releases their drains (SADRAIN), each edge waiting for the one
-before. The read ends with the loads off, PRE on and RWL falling. In a margin read (MRG) a
+before. Once the drains are released the read ends with the loads off, PRE on and RWL falling. In a margin read (MRG) a
 10 kohm res_high_po reference is put in series with the side that must stay intact, so a
 blown fuse must exceed it to read right.
 
@@ -66,52 +66,59 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 
 ## Results
 
-Every figure below is from run E, the whole `.ci/run` on a clean clone of commit 72449e4
-(2026-12-23, 23:34 to 23:58 UTC, 1,444 s on 8 cores, 10,534 CPU-s), which ended SIGNOFF
-PASS for hesfuse_core and SIGNOFF OPEN for hesfuse. The blocks are simulated at
-transistor level in ngspice 45, the drawn hesfuse_colpair from its extraction (capacitance only) and the other blocks from their
-schematics with estimated wire loads, with the fuse bench model. The model is not built.
-Each value is the worst over the corners and temperatures that the row names; a CI run
-writes every row at every corner to build/signoff/hesfuse/spec/table.md.
+Every figure below is from run G, the whole `.ci/run` on a clean clone of commit 84b7f3f
+(2026-12-24, 04:00 to 04:40 UTC, 2,371 s on 8 cores, 15,210 CPU-s), which ended SIGNOFF
+PASS for hesfuse_core and for hesfuse. The blocks are simulated at transistor level in
+ngspice 45, the drawn hesfuse_colpair from its extraction (capacitance only) and the other
+blocks from their schematics with estimated wire loads, with the fuse bench model. Each
+value is the worst over the corners and temperatures that the row names; a CI run writes
+every row at every corner to build/signoff/hesfuse/spec/table.md, and the datasheet
+(doc/datasheet.rst) gives minimum, typical and maximum.
 
 | Row | Limit | Value | Where | Source |
 |---|---|---|---|---|
-| core_read (core.errors, hesfuse_core) | 0 | 0 | tt, ss, ff, sf, fs | run E, extracted core |
-| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run E, extracted core |
-| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.34 kohm | sf | run E, extracted core |
-| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 1.49 kohm | fs, 16 samples | run E, extracted core |
-| trip_margin_low (nominal) | at least 6 kohm | 8.19 kohm | sf | run E, extracted core |
-| trip_margin_high (nominal) | at most 16 kohm | 11.76 kohm | fs | run E, extracted core |
-| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.43 kohm | sf, 16 samples | run E, extracted core |
-| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.08 kohm | fs, 16 samples | run E, extracted core |
-| access_time | at most 250 ns | 85.6 ns | sf, -40 C | run E, extracted core |
-| sense_edge (shortest working t_SAE) | at most 75 ns | 70.1 ns | ss, 105 C | run E, extracted core |
-| read_peak_fuse_current | at most 20 uA | 15.2 uA | ff, 105 C | run E, extracted core |
-| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run E, schematic |
-| program_unselected_current | at most 10 uA | 1.02 uA | ff, -40 C | run E, schematic |
-| standby_current | at most 100 nA | 7.36 nA | tt | run E, extracted core |
-| standby_current_stretch | at most 10 nA | 7.36 nA | tt | run E, extracted core |
-| read_energy | at most 40 pJ | 37.8 pJ | tt | run E, extracted core |
-| startup_fuse_current | at most 10 uA | 0.83 uA | ff, -40 C | run E, extracted core |
-| startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run E, extracted core |
-| mode_hold_cover (RWL low to RD fall) | at least -10 ns | -2.7 ns | ss, 105 C | run E, read path with extracted core |
-| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.49 kohm | fs, 16 samples | run E, extracted core |
-| model_trip | | not built | | signoff/pending |
+| core_read (core.errors, hesfuse_core) | 0 | 0 | tt, ss, ff, sf, fs | run G, extracted core |
+| function_typical, function_corners (macro.errors) | 0 | 0 | tt, ss, ff, sf, fs | run G, extracted core |
+| trip_normal (worst bit, nominal) | at most 2.5 kohm | 0.16 kohm | ff | run G, extracted core |
+| trip_normal_3sigma (mean + 3 sigma) | at most 2.5 kohm | 1.45 kohm | ff, 16 samples | run G, extracted core |
+| trip_margin_low (nominal) | at least 6 kohm | 7.62 kohm | sf | run G, extracted core |
+| trip_margin_high (nominal) | at most 16 kohm | 11.76 kohm | fs | run G, extracted core |
+| trip_margin_low_3sigma (mean - 3 sigma) | at least 6 kohm | 6.56 kohm | sf, 16 samples | run G, extracted core |
+| trip_margin_high_3sigma (mean + 3 sigma) | at most 16 kohm | 13.11 kohm | fs, 16 samples | run G, extracted core |
+| access_time | at most 250 ns | 84.4 ns | sf, -40 C | run G, extracted core |
+| sense_edge (shortest working t_SAE) | at most 75 ns | 70.1 ns | ss, 105 C | run G, extracted core |
+| read_peak_fuse_current | at most 20 uA | 16.6 uA | ff, -40 C | run G, extracted core |
+| program_current | at least 25 mA | 29.4 mA | fs, 105 C | run G, schematic |
+| program_unselected_current | at most 10 uA | 1.02 uA | ff, -40 C | run G, schematic |
+| standby_current | at most 100 nA | 7.42 nA | tt | run G, extracted core |
+| standby_current_stretch | at most 10 nA | 7.42 nA | tt | run G, extracted core |
+| read_energy | at most 40 pJ | 35.9 pJ | tt | run G, extracted core |
+| startup_fuse_current | at most 10 uA | 0.83 uA | ff, -40 C | run G, extracted core |
+| startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run G, extracted core |
+| mode_hold_cover (RWL low to RD fall) | at least -10 ns | -5.7 ns | ss, 105 C | run G, read path with extracted core |
+| trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.45 kohm | ff, 16 samples | run G, extracted core |
+| model_trip (model against transistors, margin trip) | at most 10% | 9.1% | sf | run G, model and extracted core |
+| sequencer_bench (seq_bench.failures) | 0 | 0 | | run G, Icarus, RTL and model |
+| sequencer_reset (seq_reset.unknown_outputs) | 0 | 0 | | run G, Icarus, RTL |
+| sequencer_reset_holds (seq_reset.reset_misses) | 0 | 0 | | run G, Icarus, RTL |
+| sequencer_slack (seq_flow.worst_slack_ns) | at least 0 ns | 0.097 ns | hold, fast corner | run G, routed |
+| sequencer_route (seq_flow.route_violations) | 0 | 0 | | run G, routed |
 
-The sequencer's rows were run on their own with `signoff sim`, not in a whole `signoff run`.
-Its testbench and reset test simulate the RTL in Icarus, the testbench around the
-real-number model of the macro. The flow places and routes it on sky130hd and times it at
-the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
-and the flow's own extraction. It is 661 cells in 11,842 um2, and the flow took 4 minutes
-and about 350 CPU-s on 2 cores.
+The four planted faults are caught: the bias switch by standby_current, the layout slip
+by core_read, the copied reference select in hesfuse_ctrl by model_trip, and the retry that
+never retries by sequencer_bench.
 
-| Row | Limit | Value | Source |
-|---|---|---|---|
-| sequencer_bench (seq_bench.failures) | 0 | 0 of 235 checks | Icarus, RTL and model |
-| sequencer_reset (seq_reset.unknown_outputs) | 0 | 0 | Icarus, RTL |
-| sequencer_reset_holds (seq_reset.reset_misses) | 0 | 0 | Icarus, RTL |
-| sequencer_slack (seq_flow.worst_slack_ns) | at least 0 ns | 0.097 ns, hold at fast | routed |
-| sequencer_route (seq_flow.route_violations) | 0 | 0 | routed |
+The model bench (doc/model.rst) makes the model's parameters from block runs at each corner
+and compares its margin trip with a transistor search on the read path: 2.6% at tt, 6.0% at
+ss, 2.6% at ff, 9.1% at sf and 4.4% at fs. At ss and sf the word line is still rising at the
+sense edge and the sense lines have not settled, which the model does not carry. The
+sequencer runs from a 50 MHz clock, and its read counters meet benches/hesfuse_timing.inc at
+that clock with 10% to spare (doc/sequencer.rst). The flow places and routes it on
+sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners with a 5% derate and the flow's own extraction: worst setup slack 4.36 ns slow and
+4.80 ns fast, worst hold slack 0.33 ns slow and 0.097 ns fast, no routing violation, 661
+cells in 11,842 um2. ``make yield`` (doc/yield.rst) gives the model's trip distributions over
+10,000 draws a corner.
 
 The drawn core is 63.3 x 76.6 um (4,849 um2) for two columns, DRC clean in the kit's
 KLayout deck and in Magic, and LVS-matched by netgen. Its plot is doc/hesfuse_colpair.png.
@@ -121,20 +128,19 @@ The trip search keeps a resolution of 5.0% in the normal search (112 ohm to 2.5 
 bracket on the side of the row's limit. A trip outside its search, or a read that did not
 start from the idle state, fails the run. The 3-sigma figures are set by mismatch in the
 sense amplifiers and, for the margin trip, in the load mirrors (doc/offset.rst). Targets
-tighter than the locked limits that are not met yet (margin trip 7 to 15 kohm at 3 sigma,
-read energy 32 pJ, the CI budget) are listed in signoff/pending with their figures.
+tighter than the locked limits that are not met (margin trip 7 to 15 kohm at 3 sigma, read
+energy 32 pJ, the CI budget) are listed in signoff/pending with their figures.
 
-Run F, the same on commit eb6e2bf (the trip bench repeats a read that did not start idle,
-which none did), gave the same figures in 1,293 s and 9,475 CPU-s, with the trip bench at
-7,008 s. The two runs show how much the CPU time of one design varies here.
-
-`.ci/run` prints the simulation time of every bench, summed over its runs. In run E the
-trip bench took 7,743 s (85 runs of 91 s), the macro bench 1,098, program 715, access 506,
-fusepeak 359, startup 212 and power 48 with its fault, and the drawn core's configuration
-99. That is above the 9,000 CPU-s that a 2-core CI machine allows, with the trip bench at
-more than twice its share of 3,400 (signoff/pending). A trip run is 17 reads of about 2 s
-each and some 15 s of netlist expansion for the 690 kit devices of the read path, alone on
-a core, and about 1.6 times that with eight runs sharing this machine's 8 MB cache.
+`.ci/run` prints the simulation time of every bench, summed over its runs. In run G the
+trip bench took 9,629 s (85 runs of 113 s), the macro bench 1,743, program 960, access 765,
+fusepeak 494, the model bench 488 and 355 with its fault, the sequencer's flow 385 (on two
+cores, so more in CPU), startup 308, the sequencer bench 40 and 32 with its fault, power
+36 and 31 with its fault, and the drawn core's configuration 149. The whole run took
+15,210 CPU-s, above the 9,000 that a 2-core CI machine allows (signoff/pending). A trip run
+is 17 reads of about 2 s each and some 15 s of netlist expansion for the 690 kit devices of
+the read path, alone on a core, and its CPU time grows by half or more when eight runs share
+this machine's 8 MB cache; the access and macro benches run without device bypass, which
+gave false operating points at ff, -40 C.
 
 ## Building and testing
 
