@@ -56,14 +56,16 @@ searches the same trips on the transistors of the read path (the reads run first
 the operating points take the word line's level from them): 7 reads a polarity from
 100 ohm to 50 kohm, a last bracket of 5.0%, taken at its geometric middle. It prints the
 largest difference in percent as ``model.trip_error_pct`` with the model's trips and normal
-trip beside it. A run takes about 45 CPU-s alone on a core.
+trip beside it. A run takes about 45 CPU-s alone on a core and 98 in run G, where it shared
+the machine with the other benches.
 
 Results
 -------
 
-``signoff sim signoff/hesfuse.toml model --corner tt,ss,ff,sf,fs`` on the extracted core,
-commit 2ea8338 (model figures from the model, transistor figures from the schematic blocks
-with the extracted hesfuse_colpair):
+Run G, the whole ``.ci/run`` on a clean clone of commit 84b7f3f (model figures from the
+model, transistor figures from the schematic blocks with the extracted hesfuse_colpair); the
+same figures came from ``signoff sim signoff/hesfuse.toml model --corner tt,ss,ff,sf,fs`` on
+the same cells at commit 2ea8338:
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +126,8 @@ complement reference select copied from the true one, still on DIN's inverse. A 
 with DIN = 1 then bypasses both references and one with DIN = 0 puts both in series, so the
 transistor margin trips fall to 0.10 and 0.12 kohm at tt while the model, whose path
 parameters come from the loads with their bypasses set by the bench, keeps 10 kohm. The row
-model_trip fails by some 9,600%.
+model_trip fails by some 9,600% at tt (``signoff sim`` on a patched copy), and by 7,351 to
+11,485% at the five corners in run G's fault check.
 
 The fault that comes first to mind, the loads switched off on the SAENb fall ahead of the
 isolation edge, was tried first and moved no trip beyond the search's resolution at ff and sf,
