@@ -260,11 +260,13 @@ Timing
 Electrical characteristics
 --------------------------
 
-**The figures below are those of run F (commit eb6e2bf). They will be replaced by the
-figures of the last CI run before release.**
+**The figures below are those of run G (commit 84b7f3f).**
 
-Run F is the whole ``.ci/run`` on a clean clone of commit ``eb6e2bf``, which ended SIGNOFF
-OPEN for hesfuse. Its figures are in that run's ``build/signoff/hesfuse/spec/values.csv``.
+Run G is the whole ``.ci/run`` on a clean clone of commit ``84b7f3f`` (2026-12-24, 2,371 s
+on 8 cores, 15,210 CPU-s). It ended SIGNOFF PASS for both configurations, hesfuse_core
+(DRC, LVS, ``core_read`` and its layout fault) and hesfuse (24 of 24 rows, the goal and
+all three faults caught). Its figures are in that run's
+``build/signoff/hesfuse/spec/values.csv``.
 Each figure below names its row in that file and the corner in the file's ``where``
 column, so it can be refreshed from the next run row by row. The 3-sigma rows have two
 values a corner, mean minus and mean plus 3 sigma over 16 samples, and the figure is the
@@ -307,7 +309,7 @@ run at:
 
 The access, program and start-up rows run at -40 and 105 C at every corner instead of the
 corner's own temperature. Their typical figure (marked T) comes from a recorded run at tt
-and 25 C on commit ``5b6b5a3``, whose cells and benches are those of ``eb6e2bf``::
+and 25 C on commit ``84b7f3f``, the tree of run G, after ``make layout``::
 
     signoff sim signoff/hesfuse.toml access program startup --corner tt --at temp=25 --samples 0 -j 2 --out build/typical
 
@@ -316,7 +318,11 @@ core" means that the drawn ``hesfuse_colpair`` is simulated from its Magic extra
 (capacitance only) and every other block from its schematic with estimated wire loads. The
 program bench does not contain the core, so its figures are schematic. The sign-off table
 and ``values.csv`` mark every row as schematic, but the netlist of the core in both runs is
-the Magic extraction. No figure below comes from the model.
+the Magic extraction. Only ``model_trip`` involves the model, which it compares with the
+transistors. The sequencer rows come from its RTL in Icarus and from its routed netlist.
+
+The normal trip at tt, sf and fs lies in the lowest bracket of its search (112 to 118 ohm),
+and the figure is the upper end of that bracket.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +343,7 @@ the Magic extraction. No figure below comes from the model.
      -
      - 0
      - bits
-     - run F, extracted core
+     - run G, extracted core
    * - the same at every corner
      - function_corners
      - 0 (every corner)
@@ -345,63 +351,63 @@ the Magic extraction. No figure below comes from the model.
      - 0 (every corner)
      - 0
      - bits
-     - run F, extracted core
+     - run G, extracted core
    * - normal-mode trip resistance, worst bit
      - trip_normal
-     - 0.118 (ss)
-     - 0.282 (tt)
-     - 0.342 (sf)
+     - 0.118 (tt, sf, fs)
+     - 0.118 (tt)
+     - 0.157 (ff)
      - at most 2.5
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - normal-mode trip, mean + 3 sigma
      - trip_normal_3sigma
-     - 1.11 (ss)
-     - 1.20 (tt)
-     - 1.49 (fs)
+     - 1.11 (sf)
+     - 1.12 (tt)
+     - 1.45 (ff)
      - at most 2.5
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - margin-mode trip, lowest bit and polarity
      - trip_margin_low
-     - 8.19 (sf)
+     - 7.62 (sf)
      - 9.81 (tt)
      - 11.34 (fs)
      - at least 6
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - margin-mode trip, highest bit and polarity
      - trip_margin_high
-     - 8.49 (sf)
+     - 7.90 (sf)
      - 10.17 (tt)
      - 11.76 (fs)
      - at most 16
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - margin-mode trip, mean - 3 sigma
      - trip_margin_low_3sigma
-     - 6.43 (sf)
+     - 6.56 (sf)
      - 8.44 (tt)
-     - 10.26 (fs)
+     - 10.30 (fs)
      - at least 6
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - margin-mode trip, mean + 3 sigma
      - trip_margin_high_3sigma
-     - 9.43 (sf)
+     - 9.80 (sf)
      - 11.43 (tt)
-     - 13.08 (fs)
+     - 13.11 (fs)
      - at most 16
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - access time, RD rise to valid DOUT at the shortest working t_SAE
      - access_time
-     - 43.8 (ff temp=-40)
-     - 58.8 (T)
-     - 85.6 (sf temp=-40)
+     - 43.9 (ff temp=-40)
+     - 58.6 (T)
+     - 84.4 (sf temp=-40)
      - at most 250
      - ns
-     - run F and T, extracted core
+     - run G and T, extracted core
    * - shortest t_SAE at which every bit reads right
      - sense_edge
      - 40.9 (ff temp=-40)
@@ -409,23 +415,23 @@ the Magic extraction. No figure below comes from the model.
      - 70.1 (ss temp=105)
      - at most 75
      - ns
-     - run F and T, extracted core
+     - run G and T, extracted core
    * - peak current in an intact fuse during a read, ff
      - read_peak_fuse_current
-     - 14.8 (ff temp=-40)
+     - 16.5 (ff temp=105)
      -
-     - 15.2 (ff temp=105)
+     - 16.6 (ff temp=-40)
      - at most 20
      - uA
-     - run F, extracted core
+     - run G, extracted core
    * - RWL below 0.5 V to RD fall, against the 10 ns hold
      - mode_hold_cover
-     - -2.70 (ss temp=105)
+     - -5.66 (ss temp=105)
      -
-     - -1.07 (fs temp=105)
+     - -3.50 (fs temp=105)
      - at least -10
      - ns
-     - run F, extracted core
+     - run G, extracted core
    * - selected fuse current at FSOURCE 4.2 V, lowest bit
      - program_current
      - 29.4 (fs temp=105)
@@ -433,7 +439,7 @@ the Magic extraction. No figure below comes from the model.
      - 34.0 (ff temp=-40)
      - at least 25
      - mA
-     - run F and T, schematic
+     - run G and T, schematic
    * - highest unselected fuse current while programming
      - program_unselected_current
      - 0.548 (ss temp=105)
@@ -441,23 +447,23 @@ the Magic extraction. No figure below comes from the model.
      - 1.02 (ff temp=-40)
      - at most 10
      - uA
-     - run F and T, schematic
+     - run G and T, schematic
    * - standby current into VDD, FSOURCE and IBIAS
      - standby_current
      -
-     - 7.36 (tt)
+     - 7.42 (tt)
      -
      - at most 100
      - nA
-     - run F, extracted core
+     - run G, extracted core
    * - read energy of one byte
      - read_energy
      -
-     - 37.8 (tt)
+     - 35.9 (tt)
      -
      - at most 40
      - pJ
-     - run F, extracted core
+     - run G, extracted core
    * - highest fuse current while VDD and FSOURCE ramp in either order
      - startup_fuse_current
      - 0.476 (fs temp=105)
@@ -465,7 +471,7 @@ the Magic extraction. No figure below comes from the model.
      - 0.829 (ff temp=-40)
      - at most 10
      - uA
-     - run F and T, extracted core
+     - run G and T, extracted core
    * - VPP below the higher supply 1 us after each ramp
      - startup_vpp
      - 0.0001 (fs temp=-40)
@@ -473,23 +479,23 @@ the Magic extraction. No figure below comes from the model.
      - 0.737 (sf temp=105)
      - at most 50
      - mV
-     - run F and T, extracted core
+     - run G and T, extracted core
    * - standby current, stretch
      - standby_current_stretch
      -
-     - 7.36 (tt)
+     - 7.42 (tt)
      -
      - at most 10
      - nA
-     - run F, extracted core
+     - run G, extracted core
    * - normal-mode trip, mean + 3 sigma, stretch
      - trip_normal_stretch
-     - 1.11 (ss)
-     - 1.20 (tt)
-     - 1.49 (fs)
+     - 1.11 (sf)
+     - 1.12 (tt)
+     - 1.45 (ff)
      - at most 1.5
      - kohm
-     - run F, extracted core
+     - run G, extracted core
    * - sense amplifier noise at the input, rms, estimate from .noise
      - noise bench, vn_total_uv
      - 564 (ss)
@@ -498,23 +504,54 @@ the Magic extraction. No figure below comes from the model.
      -
      - uV
      - noise bench, schematic of hesfuse_sa
-   * - model margin trip against the transistors
+   * - model margin trip against the transistors, largest difference
      - model_trip
-     - not measured
-     -
-     -
+     - 2.55 (ff)
+     - 2.55 (tt)
+     - 9.08 (sf)
      - at most 10
      - percent
-     - model, not built at eb6e2bf
-   * - sequencer bench failures, unknown outputs after reset, worst slack, route
-       violations
-     - sequencer_bench, sequencer_reset, sequencer_slack, sequencer_route
-     - not measured
+     - run G, model against extracted core
+   * - failed checks of the sequencer testbench around the model
+     - sequencer_bench
+     -
+     - 0 of 235
+     -
+     - 0
+     - checks
+     - run G, RTL in Icarus
+   * - sequencer outputs unknown after reset
+     - sequencer_reset
+     -
+     - 0
+     -
+     - 0
+     - outputs
+     - run G, RTL in Icarus
+   * - resets in a pulse or a read that break the sequencer's holds
+     - sequencer_reset_holds
+     -
+     - 0
+     -
+     - 0
+     - resets
+     - run G, RTL in Icarus
+   * - worst setup or hold slack of the sequencer, 5% derate
+     - sequencer_slack
+     - 0.097 (hold, fast)
      -
      -
-     - 0, 0, at least 0 ns, 0
+     - at least 0
+     - ns
+     - run G, routed netlist
+   * - route violations of the sequencer
+     - sequencer_route
      -
-     - not built at eb6e2bf
+     - 0
+     -
+     - 0
+     - violations
+     - run G, routed netlist
 
 Standby current and read energy are stated at the typical corner only. The corner
 crossings record (Corner crossings, section What was run, commit ``72449e4``, extracted
@@ -524,18 +561,18 @@ The same record found the intact-fuse peak highest at ss with low resistance and
 (17.8 uA against 20), not at ff where its row is set.
 
 .. image:: trip_normal.png
-   :alt: normal-mode trip of run F against corner, nominal and mean + 3 sigma
+   :alt: normal-mode trip of run G against corner, nominal and mean + 3 sigma
 
 .. image:: trip_margin.png
-   :alt: margin-mode trip of run F against corner, nominal and mean +/- 3 sigma
+   :alt: margin-mode trip of run G against corner, nominal and mean +/- 3 sigma
 
 .. image:: program_current.png
-   :alt: program current of run F against temperature at every corner
+   :alt: program current of run G against temperature at every corner
 
 The plots are written by ``measure/plots.py`` from a run's ``values.csv``, and each names
 its run in its title::
 
-    make plots VALUES=/path/to/build/signoff/hesfuse/spec/values.csv LABEL="run F, commit eb6e2bf"
+    make plots VALUES=/path/to/build/signoff/hesfuse/spec/values.csv LABEL="run G, commit 84b7f3f"
 
 Trip spread over mismatch
 -------------------------
@@ -656,9 +693,9 @@ in front of the capacitor. The bench also stops before printing its figures if t
 kit resistor is quieter than 4kTR.
 
 As a rough guide, adding the noise in quadrature to the spread of the 3-sigma trip rows
-of run F keeps every locked limit (normal trip mean + 3 sigma at most 1.55 kohm at fs,
-margin trip mean - 3 sigma at least 6.41 kohm at sf), but the normal trip's 1.5 kohm stretch
-would be missed at fs. This treats the noise of one read as independent of the worst-bit
+of run G keeps every locked limit (normal trip mean + 3 sigma at most 1.54 kohm at ff,
+margin trip mean - 3 sigma at least 6.53 kohm at sf), but the normal trip's 1.5 kohm stretch
+would be missed at ff. This treats the noise of one read as independent of the worst-bit
 statistic, which it is only roughly. Not included are the noise of the load mirrors on SL
 and SLB, the latch's own noise after the integration, and the controller's slower edges at
 the other corners (the bench uses the tt timing at every corner).
@@ -764,7 +801,10 @@ with hesfuse must meet:
    * - FSHI falling to FSOURCE within 10 mV of 0 V
      - at most 20 us
 
-The sequencer's rows (bench, reset, slack and route) were not measured in run F.
+In run G the sequencer's testbench ran 235 checks around the model with no failure, and
+the reset test found no output unknown after reset and no reset that broke a hold. The flow
+placed and routed it on sky130hd with no route violation, and its worst slack at the slow
+and fast Liberty corners with a 5% derate was 0.097 ns (hold, fast).
 
 Real-number model
 -----------------
@@ -808,6 +848,9 @@ corner. Its first line names the corner. The names are:
    * - ``r_read_t<b>``, ``r_read_c<b>``
      - read device MR (ohm)
      - 200
+   * - ``v_read_t<b>``, ``v_read_c<b>``
+     - fuse drop at which MR's conductance would reach zero (V)
+     - 1.0e6
    * - ``r_bypass_t<b>``, ``r_bypass_c<b>``
      - reference bypass switch (ohm)
      - 110
@@ -827,5 +870,38 @@ corner. Its first line names the corner. The names are:
      - FSOURCE above VDD at which FSHI rises
      - 0.6
 
-The model is compared with the transistors on the margin trip (row model_trip), which
-was not measured in run F.
+The model is compared with the transistors on the margin trip (row model_trip). At each
+corner the model bench searches every bit's margin trip in both polarities in the model and
+on the transistors of the read path, with the extracted core, and prints the largest
+difference. In run G:
+
+.. list-table:: Model against transistors, run G
+   :header-rows: 1
+
+   * - Corner
+     - Model margin trip, kohm
+     - Transistor margin trip, kohm
+     - model_trip, largest difference
+   * - tt
+     - 9.90 to 10.08
+     - 9.83
+     - 2.55%
+   * - ss
+     - 10.76 to 10.94
+     - 10.32
+     - 6.04%
+   * - ff
+     - 8.95 to 9.15
+     - 8.92
+     - 2.55%
+   * - sf
+     - 8.20 to 8.41
+     - 7.71
+     - 9.08%
+   * - fs
+     - 11.72 to 11.87
+     - 11.37
+     - 4.37%
+
+At ss and sf the word line is still rising when SAENb falls, and the
+transistors trip below the model there (Real-number model and its bench, section Results).
