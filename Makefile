@@ -5,7 +5,7 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range yield \
+.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range yield yield-plot \
 	sequencer flow noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
@@ -107,6 +107,10 @@ yield:
 		python3 measure/spread.py $(RUN)/spec/trip $$corner --params $$params --samples $(SAMPLES) \
 			> build/yield/spread_$$corner.txt || exit 1; done
 	python3 measure/yield_report.py --vvp build/yield/yield_tb.vvp --out build/yield $(PARAMS)
+
+# the datasheet's histogram of the last make yield: make yield-plot LABEL="run G, commit 84b7f3f"
+yield-plot:
+	python3 measure/yield_plot.py build/yield --run "$(or $(LABEL),$(RUN))" --out doc/trip_yield.png
 
 # sense amplifier noise at tt from .noise, an estimate (benches/noise.toml)
 noise:

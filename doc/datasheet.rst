@@ -577,8 +577,14 @@ its run in its title::
 Trip spread over mismatch
 -------------------------
 
-The trip distribution over mismatch comes from ``make yield``. Its record will be kept in
-``doc/`` once it has been made, and no figure is shown here yet.
+The trip distribution over mismatch comes from the model, 10,000 draws a corner with the
+offset and ratio spreads of run G's trip samples (``make yield`` and ``make yield-plot``,
+record in doc/yield.rst). No draw falls outside a limit. At sf the transistors' lowest
+margin trip sits about 0.5 kohm below the model's, so the low tail there is the model's
+and optimistic by that much.
+
+.. image:: trip_yield.png
+   :alt: model trip distributions over mismatch at the five corners
 
 Sense amplifier noise
 ---------------------

@@ -70,7 +70,11 @@ corner. Figures in kohm are from the model.
      - 0
 
 The limits are a normal trip of at most 2.5 kohm and a margin trip from 6 to 16 kohm. The
-full tables, with each sigma, are written to build/yield/yield.txt.
+full tables, with each sigma, are written to build/yield/yield.txt, and ``make yield-plot``
+draws the histograms (doc/trip_yield.png, written by measure/yield_plot.py).
+
+.. image:: trip_yield.png
+   :alt: model trip distributions over mismatch at the five corners
 
 Reading the table
 -----------------

@@ -159,6 +159,7 @@ failed is on the pending list.
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
 | `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
+| `make yield-plot LABEL="run name"` | the histograms of the last `make yield`, doc/trip_yield.png |
 | `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
 | `make sequencer`, `make flow` | the sequencer's Icarus testbench around the model and its reset test; the sequencer through the stock OpenROAD flow (build/flow), printing its worst slack and route violations |
 | `make noise` | the sense amplifier's noise at tt from `.noise` (benches/noise.toml), an estimate |
