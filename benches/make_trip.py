@@ -112,6 +112,18 @@ def decided(bit):
     return f"(abs{split} > 0.5*v(vdd)) && (abs{dout} > 0.4*v(vdd)) && ({split}*{dout} > 0)"
 
 
+def done_source():
+    """The source that reads 1 once every bit has decided, for `stop when`."""
+    return ("Bdone done 0 V = ((time < t_stop - 1n) && " + " &&\n+ ".join(decided(bit) for bit in range(8))
+            + ") ? 1 : 0")
+
+
+def latch_starts():
+    """Every output latch at DOUT = 0."""
+    return [f".ic v(xcp{pair}.xsa{side}_q)=0 v(xcp{pair}.xsa{side}_qb)={{vdd}}"
+            for pair in range(4) for side in "ab"]
+
+
 def fuse_alters(true_ohm, complement_ohm):
     """Alter every bit's two fuses to the ohm vectors (or numbers) given."""
     lines = []
@@ -176,13 +188,9 @@ def main():
         "* A read stops once every amplifier has decided and DOUT has followed: a decided",
         "* StrongARM and its SR latch hold until SAENb rises, after RD has fallen. The stop",
         "* must not land on the read's last point, or the next read halts at its first.",
-        "Bdone done 0 V = ((time < t_stop - 1n) && " + " &&\n+ ".join(decided(bit) for bit in range(8))
-        + ") ? 1 : 0",
+        done_source(),
     ]
-    lines += ["", "* output latches start at DOUT = 0"]
-    for pair in range(4):
-        for side in "AB":
-            lines.append(f".ic v(xcp{pair}.xsa{side.lower()}_q)=0 v(xcp{pair}.xsa{side.lower()}_qb)={{vdd}}")
+    lines += ["", "* output latches start at DOUT = 0"] + latch_starts()
     lines += [
         "",
         ".control",

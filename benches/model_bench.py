@@ -169,12 +169,9 @@ def deck_lines(header, netlist):
         "Vse saenb_drv 0 PWL(0 {vdd} {t_start+t_sae} {vdd} {t_start+t_sae+1n} 0)",
         "Vmrg mrg_drv 0 0",
         "Vdin din_drv 0 0",
-        "Bdone done 0 V = ((time < t_stop - 1n) && "
-        + " &&\n+ ".join(make_trip.decided(bit) for bit in range(8)) + ") ? 1 : 0",
+        make_trip.done_source(),
     ]
-    for pair in range(4):
-        for side in "ab":
-            lines.append(f".ic v(xcp{pair}.xsa{side}_q)=0 v(xcp{pair}.xsa{side}_qb)={{vdd}}")
+    lines += make_trip.latch_starts()
     lines += [
         "",
         ".control",
