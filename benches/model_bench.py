@@ -9,7 +9,6 @@ transistors, and prints the largest difference in percent.
 """
 
 import os
-import re
 import subprocess
 import sys
 
@@ -200,20 +199,26 @@ def run(command, folder, log, environment=None):
 
 def spice(folder, header, netlist, vdd):
     """The reads, then the block operating points with the word line where the reads left
-    it at the sense edge; each a deck of its own."""
+    it at the sense edge; each a deck of its own. Returns the two reads' waveforms and that
+    word-line level."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                      "set ngbehavior=hsa\n")
     environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
     with open(os.path.join(folder, "model_records.txt"), "w") as handle:
         handle.write(measure.HEADER + "\n")
-    decks = [("reads", lambda: deck_lines(header, netlist)),
-             ("blocks", lambda: block_deck_lines(header, netlist, measure.word_line(
-                 *measure.read_waveforms(os.path.join(folder, "blown_read.txt")), vdd)))]
-    for name, lines in decks:
+
+    def deck(name, lines):
         with open(os.path.join(folder, f"model_{name}.sp"), "w") as handle:
-            handle.write("\n".join(lines()) + "\n")
+            handle.write("\n".join(lines) + "\n")
         run(["ngspice", "-b", f"model_{name}.sp"], folder, f"ngspice_{name}.log", environment)
+
+    deck("reads", deck_lines(header, netlist))
+    waves = {name: measure.read_waveforms(os.path.join(folder, f"{name}_read.txt"))
+             for name in ("balanced", "blown")}
+    word_line = measure.word_line(*waves["blown"], vdd)
+    deck("blocks", block_deck_lines(header, netlist, word_line))
+    return waves, word_line
 
 
 def icarus(folder, parameters):
@@ -234,14 +239,11 @@ def main():
         print(f"model: bench environment incomplete ({error})", file=sys.stderr)
         return 2
     try:
-        spice(folder, header, netlist, vdd)
+        waves, word_line = spice(folder, header, netlist, vdd)
         records = measure.read_records(os.path.join(folder, "model_records.txt"), vdd)
-        waves = {name: measure.read_waveforms(os.path.join(folder, f"{name}_read.txt"))
-                 for name in ("balanced", "blown")}
         parameters = measure.parameters(records, waves, vdd)
         path = os.path.join(folder, "hesfuse_params.txt")
-        measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""),
-                                 measure.word_line(*waves["blown"], vdd))
+        measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""), word_line)
         model = icarus(folder, path)
         transistor = measure.transistor_trips(records, vdd)
         result = measure.compare(model, transistor)

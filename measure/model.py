@@ -299,7 +299,7 @@ def transistor_trips(records, vdd):
     result = {}
     for name in SEARCHES:
         bits, polarities, ohms, douts, splits = (np.array(column) for column in records["searches"][name])
-        right = ((douts > vdd / 2) == (polarities == 1)) & (np.abs(splits) > vdd / 2)
+        right = trip.right_reads(polarities, douts, splits, vdd)
         low, high = records["ranges"][name]
         for bit in range(8):
             mine = bits == bit

@@ -118,6 +118,11 @@ def read_records(path):
     return result
 
 
+def right_reads(polarities, douts, splits, vdd):
+    """Reads that returned the polarity searched with a decided StrongARM."""
+    return ((douts > vdd / 2) == (polarities == 1)) & (np.abs(splits) > vdd / 2)
+
+
 def bit_bracket(ohms, right, low, label):
     """Lower and upper end of one bit's trip; raises where the reads do not bracket it."""
     if not np.any(right):
@@ -134,7 +139,7 @@ def trips(records, vdd):
     table = {}
     for name in SEARCHES:
         polarities, bits, ohms, douts, splits, (low, _) = records[name]
-        right = ((douts > vdd / 2) == (polarities == 1)) & (np.abs(splits) > vdd / 2)
+        right = right_reads(polarities, douts, splits, vdd)
         values = []
         for bit in range(8):
             mine = bits == bit
