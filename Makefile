@@ -5,11 +5,11 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range yield yield-plot \
+.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range schematic yield yield-plot \
 	sequencer flow noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
-macro: benches/macro.sp
+macro: benches/macro.sp layout
 	mkdir -p build
 	signoff sim $(CONFIG) macro --corner tt | tee build/macro.log
 	@grep -h "^byte" build/signoff/hesfuse.sim.macro/spec/macro/*/run.log | \
@@ -35,7 +35,7 @@ signoff: layout
 		echo "signoff run $$config wall time: $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 # one bench at one corner while designing: make trip CORNER=ss
-$(filter-out macro,$(BENCHES)):
+$(filter-out macro,$(BENCHES)): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the sequencer's testbench around the model and its reset test, in Icarus
@@ -93,6 +93,23 @@ bias-range: layout
 		--out build/bias_range | tee build/bias_range.log
 	signoff sim $(CONFIG) trip --corner ff --at ibias_ref=0.8u --samples 16 \
 		--out build/bias_range_mismatch | tee build/bias_range_mismatch.log
+
+# every bench of the macro at every corner on the schematic, beside the extracted run in
+# build/signoff/hesfuse. The decks probe the core by its extracted net names (xcp0.xsaa_q),
+# which the schematic calls xcp0.xsaa.q, so they are rewritten into build/schematic first.
+SCHEMATIC_BENCHES := macro trip access fusepeak program power startup
+schematic:
+	rm -rf build/schematic && mkdir -p build/schematic/benches
+	for file in benches/*.sp benches/*.inc; do \
+		sed 's/\(xcp[0-9]\.x\(sa\|load\)[ab]\)_/\1./g' $$file > build/schematic/$$file; done
+	sed 's#^deck = "benches/#deck = "build/schematic/benches/#' $(CONFIG) \
+		> build/schematic/hesfuse.toml
+	sed -i 's#\.\./cells/#../../../cells/#; s#\.\./models/#../../../models/#' build/schematic/benches/*
+	signoff sim build/schematic/hesfuse.toml $(SCHEMATIC_BENCHES) --schematic --corner tt,ss,ff,sf,fs \
+		--out build/schematic/run > build/schematic/run.log 2>&1 || { tail -20 build/schematic/run.log; exit 1; }
+	python3 measure/compare.py build/schematic/run/spec/values.csv $(RUN)/spec/values.csv \
+		> build/schematic/compare.md
+	cat build/schematic/compare.md
 
 # the model's trip yield over 10,000 draws a corner, with the offset and ratio sigma of the trip
 # samples of one CI run: make yield RUN=path, PARAMS for model parameter files held elsewhere
