@@ -55,6 +55,7 @@ flow:
 decks:
 	python3 benches/make_macro.py
 	python3 benches/make_program.py
+	python3 benches/make_timing.py
 
 cases:
 	python3 tests/cases/make_trip_cases.py
@@ -119,7 +120,7 @@ PARAMS ?= $(foreach corner,$(YIELD_CORNERS),$(RUN)/spec/model/$(corner)/hesfuse_
 SAMPLES ?= 16
 yield:
 	mkdir -p build/yield
-	iverilog -g2012 -o build/yield/yield_tb.vvp model/hesfuse_model.sv model/hesfuse_yield_tb.sv
+	iverilog -g2012 -I benches -o build/yield/yield_tb.vvp model/hesfuse_model.sv model/hesfuse_yield_tb.sv
 	@for params in $(PARAMS); do corner=$$(basename $$(dirname $$params)); \
 		python3 measure/spread.py $(RUN)/spec/trip $$corner --params $$params --samples $(SAMPLES) \
 			> build/yield/spread_$$corner.txt || exit 1; done

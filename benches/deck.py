@@ -11,11 +11,11 @@ def fuse_row(program_gates=PROGRAM_GATES):
     return ["Xarr FSOURCE RWL 0 0", BIT_LINES, program_gates + " hesfuse_array"]
 
 
-def timing():
-    """The datasheet timing parameters of hesfuse_timing.inc, in seconds."""
+def timing(path=None):
+    """The datasheet timing parameters of hesfuse_timing.inc (or of the file given), in seconds."""
     units = {"n": 1e-9, "u": 1e-6, "p": 1e-12}
     values = {}
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "hesfuse_timing.inc")
+    path = path or os.path.join(os.path.dirname(os.path.abspath(__file__)), "hesfuse_timing.inc")
     with open(path) as handle:
         for line in handle:
             words = line.split()

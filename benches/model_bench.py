@@ -224,7 +224,8 @@ def spice(folder, header, netlist, vdd):
 def icarus(folder, parameters):
     sources = [os.path.join(ROOT, "model", name)
                for name in ("hesfuse_model.sv", "hesfuse_trip_tb.sv")]
-    run(["iverilog", "-g2012", "-o", "trip_tb.vvp"] + sources, folder, "iverilog.log")
+    run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "benches"), "-o", "trip_tb.vvp"] + sources,
+        folder, "iverilog.log")
     run(["vvp", "-n", "trip_tb.vvp", f"+hesfuse_params={parameters}"], folder, "model.log")
     with open(os.path.join(folder, "model.log")) as handle:
         return measure.read_model_trips(handle.read())

@@ -20,6 +20,9 @@ ss), and the read device is taken at that level. In a margin read with
 DIN = 1 the reference is in the complement side's path, with DIN = 0 in the true side's. The
 trip functions invert the same equations for the searched fuse. The model also checks
 every rule of the datasheet timing and holds DOUT unknown after a violation, which it counts.
+Its read timing is not written in the model. It comes from benches/hesfuse_timing_model.svh,
+which benches/make_timing.py (``make decks``) writes from the datasheet timing that the
+benches read, so the model and the benches cannot drift apart.
 
 Parameters
 ----------

@@ -175,8 +175,9 @@ the settling run, and the 12-bit ``timeout`` runs from the entry to each wait on
      - 2
      - 40 ns
      - 36.4 ns
-     - MRG steady until 10 ns after RD falls. DIN changes one clock later still, on
-       leaving CHECK, 3 clocks after RD falls.
+     - MRG steady until 10 ns after RD falls, and CHECK sees FSHI as sampled on the
+       clock after RD fell. DIN changes one clock later still, on leaving CHECK, 3 clocks
+       after RD falls.
    * - ``FSHI_TIMEOUT``
      - 4,000
      - 80 us
@@ -194,6 +195,36 @@ Three rules need no counter. A and DIN change only when a bit starts, at least a
 read and ``SETTLE_RISE`` clocks before PGM rises, which covers their 100 ns setup. PGM and
 RD are high in different states with several states between them, so they are not high
 together. MRG and DIN do not change while RD is high.
+
+The four read counts are not fixed in the RTL. They follow the datasheet read timing
+(benches/hesfuse_timing.inc), which every bench reads too. ``make decks`` runs
+benches/make_timing.py, which turns each time into the fewest clocks that cover it at
+55 MHz and writes them to benches/hesfuse_timing_sequencer.svh. The RTL includes that file
+and builds the counts from it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Count
+     - Rule
+   * - ``SENSE_LENGTH``
+     - the clocks of t_SAE
+   * - ``FIRE_LENGTH``
+     - the clocks of t_RD less ``SENSE_LENGTH``, at least 1
+   * - ``READ_HOLD_LENGTH``
+     - the clocks of t_mode,hold, at least 2
+   * - ``READ_SETUP_LENGTH``
+     - the clocks of t_RD,low less ``READ_HOLD_LENGTH`` and the clock of CHECK, at least
+       the clocks of t_mode,setup
+
+For example, a t_SAE of 100 ns would take 6 clocks (109 ns at 55 MHz) and leave FIRE with 2.
+The floor of 2 on ``READ_HOLD_LENGTH`` is not a datasheet rule, since one clock covers a
+10 ns mode hold. We keep it so that the FSHI watch, two flip-flops behind the pin, covers
+every moment of RD high. The other counts rest on the program timing and the program
+supply, which the timing include does not hold, so they are written in the RTL.
+tests/test_timing.py checks that the committed include is what the timing gives and that
+the counts follow it.
 
 States
 ------

@@ -4,6 +4,7 @@ export DESIGN_NICKNAME = hesfuse_sequencer
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(SEQUENCER_ROOT)/rtl/hesfuse_sequencer.sv
+export VERILOG_INCLUDE_DIRS = $(SEQUENCER_ROOT)/benches
 export SDC_FILE = $(SEQUENCER_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,7 +1,8 @@
 # hesfuse_model testbenches in Icarus Verilog: make -C model test
 
 BUILD := ../build/model
-IVERILOG := iverilog -g2012
+IVERILOG := iverilog -g2012 -I../benches
+TIMING := ../benches/hesfuse_timing_model.svh
 VVP := vvp -n
 
 .PHONY: test model_tb trip_tb params_check
@@ -11,11 +12,11 @@ test: model_tb trip_tb params_check
 $(BUILD):
 	mkdir -p $@
 
-$(BUILD)/model_tb.vvp: hesfuse_model.sv hesfuse_model_tb.sv | $(BUILD)
-	$(IVERILOG) -o $@ $^
+$(BUILD)/model_tb.vvp: hesfuse_model.sv hesfuse_model_tb.sv $(TIMING) | $(BUILD)
+	$(IVERILOG) -o $@ $(filter %.sv,$^)
 
-$(BUILD)/trip_tb.vvp: hesfuse_model.sv hesfuse_trip_tb.sv | $(BUILD)
-	$(IVERILOG) -o $@ $^
+$(BUILD)/trip_tb.vvp: hesfuse_model.sv hesfuse_trip_tb.sv $(TIMING) | $(BUILD)
+	$(IVERILOG) -o $@ $(filter %.sv,$^)
 
 model_tb: $(BUILD)/model_tb.vvp
 	$(VVP) $< > $(BUILD)/model_tb.log || { cat $(BUILD)/model_tb.log; exit 1; }

@@ -22,12 +22,10 @@ module hesfuse_model (
   output logic       FSHI
 );
 
-  // datasheet timing (ns) and FSOURCE levels (V)
-  localparam real t_sae = 90.0;
-  localparam real t_rd = 135.0;
-  localparam real t_rd_low = 100.0;
-  localparam real t_mode_setup = 10.0;
-  localparam real t_mode_hold = 10.0;
+  // datasheet read timing, generated
+  `include "hesfuse_timing_model.svh"
+
+  // program timing (ns) and FSOURCE levels (V)
   localparam real t_pgm_setup = 100.0;
   localparam real t_pgm_hold = 100.0;
   localparam real t_pgm = 200.0e3;

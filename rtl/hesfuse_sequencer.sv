@@ -28,12 +28,22 @@ module hesfuse_sequencer (
   localparam int PULSE_LENGTH = 11100;
   localparam int PROGRAM_HOLD_LENGTH = 6;
   localparam int SETTLE_FALL = 1120;
-  localparam int READ_SETUP_LENGTH = 3;
-  localparam int SENSE_LENGTH = 5;
-  localparam int FIRE_LENGTH = 3;
-  localparam int READ_HOLD_LENGTH = 2;
   localparam int FSHI_TIMEOUT = 4000;
   localparam int RESET_HOLD = 6;
+
+  // read lengths from the datasheet read timing
+  `include "hesfuse_timing_sequencer.svh"
+
+  localparam int SENSE_LENGTH = SAE_CLOCKS;
+  localparam int FIRE_LENGTH = RD_CLOCKS > SENSE_LENGTH ? RD_CLOCKS - SENSE_LENGTH : 1;
+
+  // At least two clocks, so that CHECK still sees FSHI as sampled on the clock after RD fell
+  // (two flip-flops behind the pin), and the FSHI watch covers the whole time RD is high.
+  localparam int READ_HOLD_LENGTH = MODE_HOLD_CLOCKS > 2 ? MODE_HOLD_CLOCKS : 2;
+
+  // RD stays low through READ_HOLD, CHECK and READ_SETUP between two reads
+  localparam int READ_SETUP_LENGTH = RD_LOW_CLOCKS - READ_HOLD_LENGTH - 1 > MODE_SETUP_CLOCKS ?
+                                     RD_LOW_CLOCKS - READ_HOLD_LENGTH - 1 : MODE_SETUP_CLOCKS;
 
   localparam logic [1:0] FAULT_NOT_READY = 2'd1;
   localparam logic [1:0] FAULT_NO_FALL = 2'd2;

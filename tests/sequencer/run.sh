@@ -14,7 +14,8 @@ case $bench in
   *) echo "run.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
 
-iverilog -g2012 -Wall -Wno-timescale -o "$work/$bench.vvp" $sources "$root/tests/sequencer/$bench.sv"
+iverilog -g2012 -Wall -Wno-timescale -I "$root/benches" -o "$work/$bench.vvp" $sources \
+  "$root/tests/sequencer/$bench.sv"
 vvp -n "$work/$bench.vvp" > "$work/$bench.log"
 grep -v '^pass ' "$work/$bench.log"
 

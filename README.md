@@ -160,7 +160,7 @@ failed is on the pending list.
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
 | `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
 | `make yield-plot LABEL="run name"` | the histograms of the last `make yield`, doc/trip_yield.png |
-| `make decks`, `make cases` | rewrite the generated decks and the trip record test cases |
+| `make decks`, `make cases` | rewrite the generated decks with the model's and the sequencer's read timing, and the trip record test cases |
 | `make sequencer`, `make flow` | the sequencer's Icarus testbench around the model and its reset test; the sequencer through the stock OpenROAD flow (build/flow), printing its worst slack and route violations |
 | `make noise` | the sense amplifier's noise at tt from `.noise` (benches/noise.toml), an estimate |
 | `make plots VALUES=path/to/values.csv LABEL="run name"` | the datasheet's trip and program plots from a sign-off run, written into doc/ |
@@ -172,7 +172,7 @@ failed is on the pending list.
 | cells/ | one subcircuit a file, sizes with their reasons |
 | models/ | the fuse bench model (the kit has no fuse device) |
 | layout/ | the klayout.db script that draws hesfuse_colpair |
-| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them; model_bench.py, the model bench; crossings.toml for `make crossings` and noise.toml for `make noise` |
+| benches/ | ngspice decks, the macro harness, the read-path include and the datasheet timing include; macro.sp, trip.sp and program.sp are written by the make_*.py beside them, and the read timing of the model and the sequencer (hesfuse_timing_model.svh, hesfuse_timing_sequencer.svh) by make_timing.py from the timing include; model_bench.py, the model bench; crossings.toml for `make crossings` and noise.toml for `make noise` |
 | model/ | the real-number model of the macro and its Icarus testbenches |
 | measure/ | the trip extractor, the model bench's measurements, the spread of the trip bench's mismatch samples, the model's yield report and the datasheet plots |
 | tests/ | pytest tests, their cases, the planted faults and the sequencer's testbenches (tests/sequencer/) |
