@@ -5,7 +5,7 @@ Block runs on the read path give the model its parameters: operating points in t
 state for each side's load current, read device, bypass and reference, and two reads for
 the timing, the supply current and each amplifier's offset. The bench then runs the
 model in Icarus for every bit's margin trip and searches the same trips on the
-transistors, and prints the largest difference in percent.
+transistors, and prints the largest difference in percent with the search's resolution.
 """
 
 import os
@@ -19,9 +19,10 @@ sys.path.insert(0, ROOT)
 import make_trip  # noqa: E402
 from measure import model as measure  # noqa: E402
 
-# margin search of the transistors: 7 reads from 100 ohm to 50 kohm leave a 5.0% bracket,
-# wide enough that a margin read which has lost its reference still trips inside
-MARGIN = (7, 100, 50000)
+# margin search of the transistors: 9 reads from 50 ohm to 50 kohm leave a 1.36% bracket.
+# The range is kept this wide so that a margin read which has lost its reference, and
+# trips near the twin's 100 ohm, still trips inside it.
+MARGIN = (9, 50, 50000)
 # operating points of the blocks in the read state: (name, true bypass, complement bypass,
 # true ohm, complement ohm), a bypass 1 when closed
 OPERATING_POINTS = (
@@ -246,8 +247,8 @@ def main():
         path = os.path.join(folder, "hesfuse_params.txt")
         measure.write_parameters(path, parameters, os.environ.get("SIGNOFF_CORNER", ""), word_line)
         model = icarus(folder, path)
-        transistor = measure.transistor_trips(records, vdd)
-        result = measure.compare(model, transistor)
+        brackets = measure.transistor_brackets(records, vdd)
+        result = measure.compare(model, brackets)
     except measure.ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -56,11 +56,19 @@ it runs and writes them to hesfuse_params.txt in its run folder, which the model
 The bench then runs the model in Icarus (model/hesfuse_trip_tb.sv) for every bit's margin
 trip in both polarities, checks each against two model reads at 0.95 and 1.05 of it, and
 searches the same trips on the transistors of the read path (the reads run first, since
-the operating points take the word line's level from them): 7 reads a polarity from
-100 ohm to 50 kohm, a last bracket of 5.0%, taken at its geometric middle. It prints the
-largest difference in percent as ``model.trip_error_pct`` with the model's trips and normal
-trip beside it. A run takes about 45 CPU-s alone on a core and 98 in run G, where it shared
-the machine with the other benches.
+the operating points take the word line's level from them). The search bisects on a log
+scale with 9 reads a polarity from 50 ohm to 50 kohm, which leaves a last bracket of 1.36%,
+and takes the bracket's geometric middle as the trip. Up to half the bracket (0.7%) of each
+difference can therefore be the search's own. The range reaches well below the twin's
+100 ohm, because a margin read that has lost its reference trips near 100 ohm and must
+still trip inside the range (see The model fault below).
+
+The bench prints the largest difference in percent as ``model.trip_error_pct``, the widest
+last bracket of the transistor search as ``model.search_resolution_pct``, and the model's
+trips, the transistor trips and the model's normal trip beside them. Run G's search had 7
+reads a polarity from 100 ohm to 50 kohm and a 5.0% bracket. The two more reads a polarity
+took the tt and sf runs below from 73 to 84 s of wall time, run side by side on two cores
+of a shared machine.
 
 Results
 -------
@@ -104,10 +112,44 @@ the same cells at commit 2ea8338:
      - 4.4%
      - 0.17
 
-The model's two polarities differ by twice the offset over the load current (about
-200 ohm). The transistor search resolves 5%, so most of each difference is the search's
-bracket. The model's normal trip is 100 ohm plus the offset term and is printed only:
-10% of it is a fraction of a millivolt.
+The table's transistor search resolves 5%. With the 1.36% search on run G's cells
+(``signoff sim signoff/hesfuse.toml model --corner tt,sf``, model figures from the model,
+transistor figures from the schematic blocks with the extracted hesfuse_colpair) the two
+corners gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model margin trip, kohm
+     - Transistor margin trip, kohm
+     - Largest difference
+     - Search resolution
+   * - tt
+     - 9.90 to 10.08
+     - 9.84
+     - 2.5%
+     - 1.36%
+   * - sf
+     - 8.20 to 8.41
+     - 8.04 to 8.14
+     - 4.7%
+     - 1.36%
+
+The same command with the 5.0% search gave 2.6% at tt and 9.1% at sf, as in run G.
+At tt the difference stays at 2.5%, so it is not the search's. The transistors trip at
+9.84 kohm in both polarities there, while the model's two polarities differ by twice the
+offset over the load current (about 200 ohm). The model's normal trip is 100 ohm plus the
+offset term and is printed only: 10% of it is a fraction of a millivolt.
+
+At sf the finer search does not narrow the old bracket (7.53 to 7.90 kohm) but lands above
+it, because there the transistors' decision is not monotonic in the fuse. We ran the model
+bench's read deck at sf with single reads at fixed fuse values from 7.80 to 8.20 kohm. With
+DIN = 1 they read right at 7.90 kohm, wrong at 7.98 and right again from 8.05 kohm. With
+DIN = 0 they flip four times between 7.90 and 8.15 kohm, and without device bypass the
+flips move but stay. Each value gives the same decision whatever read came before it. The
+transistor trip at sf is therefore known only to about 7.7 to 8.15 kohm, and the sf
+difference to about 3 to 9%, depending on which bracket the search lands in.
 
 At ss and sf the transistors trip 4 to 6% below the model. There the word line is still
 rising at the sense edge and the read device is near cut-off when PRE lets go, so the blown
@@ -131,6 +173,11 @@ transistor margin trips fall to 0.10 and 0.12 kohm at tt while the model, whose 
 parameters come from the loads with their bypasses set by the bench, keeps 10 kohm. The row
 model_trip fails by some 9,600% at tt (``signoff sim`` on a patched copy), and by 7,351 to
 11,485% at the five corners in run G's fault check.
+
+With the 1.36% search, a patched copy at sf fails the row by 16,194%. Its DIN = 1 trips,
+102 to 114 ohm, lie well inside the range. Every DIN = 0 read reads right down to the
+search's lowest point (50.7 ohm), so those trips lie below the range and the bottom of the
+range sets the figure.
 
 The fault that comes first to mind, the loads switched off on the SAENb fall ahead of the
 isolation edge, was tried first and moved no trip beyond the search's resolution at ff and sf,

@@ -294,29 +294,43 @@ def read_model_trips(text):
     return {"margin": margin, "normal": normal}
 
 
-def transistor_trips(records, vdd):
-    """Each bit's margin trip on the transistors, the middle of its last bracket, {(bit, din): ohm}."""
+def transistor_brackets(records, vdd):
+    """The last bracket of each bit's margin search on the transistors, in ohms,
+    {(bit, din): (lower, upper)}."""
     result = {}
     for name in SEARCHES:
         bits, polarities, ohms, douts, splits = (np.array(column) for column in records["searches"][name])
         right = trip.right_reads(polarities, douts, splits, vdd)
-        low, high = records["ranges"][name]
+        low, _ = records["ranges"][name]
         for bit in range(8):
             mine = bits == bit
             try:
-                lower, upper = trip.bit_bracket(ohms[mine], right[mine], low, f"{name} bit {bit}")
+                result[(bit, int(name[-1]))] = trip.bit_bracket(ohms[mine], right[mine], low,
+                                                                f"{name} bit {bit}")
             except trip.RecordError as error:
                 raise ModelError(str(error))
-            result[(bit, int(name[-1]))] = math.sqrt(lower * upper)
     return result
 
 
-def compare(model, transistor):
-    """Figures of the model bench: the largest difference and the trips beside it."""
+def middles(brackets):
+    """The geometric middle of each bracket, {(bit, din): ohm}."""
+    return {key: math.sqrt(lower * upper) for key, (lower, upper) in brackets.items()}
+
+
+def transistor_trips(records, vdd):
+    """Each bit's margin trip on the transistors, the middle of its last bracket, {(bit, din): ohm}."""
+    return middles(transistor_brackets(records, vdd))
+
+
+def compare(model, brackets):
+    """Figures of the model bench: the largest difference, the widest bracket of the
+    transistor search that it rests on, and the trips beside them."""
+    transistor = middles(brackets)
     errors = [abs(model["margin"][key] / transistor[key] - 1) * 100 for key in transistor]
     normal = [max(model["normal"][(bit, 1)], model["normal"][(bit, 0)]) for bit in range(8)]
     return {
         "trip_error_pct": max(errors),
+        "search_resolution_pct": max(upper / lower - 1 for lower, upper in brackets.values()) * 100,
         "margin_min_kohm": min(model["margin"].values()) / 1e3,
         "margin_max_kohm": max(model["margin"].values()) / 1e3,
         "transistor_margin_min_kohm": min(transistor.values()) / 1e3,

@@ -155,13 +155,16 @@ def model_text(margin, lines=None):
 
 
 def test_compare_picks_the_worst_whatever_the_order():
-    transistor = {(bit, din): 10e3 for bit in range(8) for din in (1, 0)}
+    # brackets of 1.2% around 10 kohm, one of 2% around the same middle
+    brackets = {(bit, din): (10e3 / 1.006, 10e3 * 1.006) for bit in range(8) for din in (1, 0)}
+    brackets[(5, 0)] = (10e3 / 1.01, 10e3 * 1.01)
     for worst in ((0, 1), (7, 0)):
-        margin = dict(transistor)
+        margin = {key: 10e3 for key in brackets}
         margin[worst] = 11.5e3
         margin[(3, 1)] = 9.2e3
-        result = model.compare(model.read_model_trips(model_text(margin)), transistor)
+        result = model.compare(model.read_model_trips(model_text(margin)), brackets)
         assert result["trip_error_pct"] == pytest.approx(15.0)
+        assert result["search_resolution_pct"] == pytest.approx(2.01)
         assert result["margin_min_kohm"] == pytest.approx(9.2)
         assert result["normal_kohm"] == pytest.approx(0.11)
 
