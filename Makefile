@@ -5,7 +5,7 @@ CORE := signoff/hesfuse_core.toml
 CORNER ?= tt
 BENCHES := macro trip access fusepeak program power startup
 
-.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range schematic yield yield-plot \
+.PHONY: macro test pytest model-test signoff decks cases layout mismatch crossings bias-range schematic recovery yield yield-plot \
 	sequencer flow noise plots $(filter-out macro,$(BENCHES))
 
 # program 0xA5 bit by bit and read it back at the typical corner
@@ -94,6 +94,15 @@ bias-range: layout
 		--out build/bias_range | tee build/bias_range.log
 	signoff sim $(CONFIG) trip --corner ff --at ibias_ref=0.8u --samples 16 \
 		--out build/bias_range_mismatch | tee build/bias_range_mismatch.log
+
+# how long the read path takes after RD falls to be back at idle, at the slow corners and
+# the low end of IBIAS, for t_RD,low
+recovery: layout
+	mkdir -p build
+	signoff sim benches/recovery.toml recovery --corner ss,fs --at temp=-40,105 --out build/recovery \
+		| tee build/recovery.log
+	signoff sim benches/recovery.toml recovery --corner ss --at temp=-40,105 --at ibias_ref=0.8u \
+		--out build/recovery_low_bias | tee build/recovery_low_bias.log
 
 # every bench of the macro at every corner on the schematic, beside the extracted run in
 # build/signoff/hesfuse. The decks probe the core by its extracted net names (xcp0.xsaa_q),

@@ -4,8 +4,10 @@
 * time an amplifier at ss takes to decide on a millivolt.
 .param t_sae = 90n
 .param t_rd = 135n
-* RD low between reads, for the bias, its ramps and the amplifiers to reset
-.param t_rd_low = 100n
+* RD low between reads: 1.2 times the longest recovery that the recovery bench measured
+* (RWL below 0.1 V after a read whose SAENb never fell, 91.8 ns at ss, 105 C, IBIAS 0.8 uA).
+* A read that fires is back at idle within 45 ns.
+.param t_rd_low = 110n
 * MRG and DIN: steady from t_mode_setup before RD rises until t_mode_hold after RD
 * falls. The real bound is the read word line: the bypasses follow MRG and DIN while
 * RWL is up, and at ss, 105 C RWL is still above 0.5 V for about 6 ns after RD falls (7 ns

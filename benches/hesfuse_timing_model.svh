@@ -2,6 +2,6 @@
 // datasheet read timing (ns)
 localparam real t_sae = 90.0;
 localparam real t_rd = 135.0;
-localparam real t_rd_low = 100.0;
+localparam real t_rd_low = 110.0;
 localparam real t_mode_setup = 10.0;
 localparam real t_mode_hold = 10.0;

@@ -2,6 +2,6 @@
 // datasheet read timing in clocks, each covering its time at 55 MHz
 localparam int SAE_CLOCKS = 5;  // t_sae, 90 ns
 localparam int RD_CLOCKS = 8;  // t_rd, 135 ns
-localparam int RD_LOW_CLOCKS = 6;  // t_rd_low, 100 ns
+localparam int RD_LOW_CLOCKS = 7;  // t_rd_low, 110 ns
 localparam int MODE_SETUP_CLOCKS = 1;  // t_mode_setup, 10 ns
 localparam int MODE_HOLD_CLOCKS = 1;  // t_mode_hold, 10 ns

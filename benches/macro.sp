@@ -11,104 +11,104 @@ hesfuse macro bench: program a pattern bit by bit and read it back
 Vvdd VDD 0 {vdd}
 Vfs fsource_drv 0 PWL(
 + 0 0 3e-07 0 5e-07 {vfsource} 1e-06 {vfsource}
-+ 1.2e-06 0 1.87e-06 0 2.07e-06 {vfsource} 2.57e-06 {vfsource}
-+ 2.77e-06 0 3.44e-06 0 3.64e-06 {vfsource} 4.14e-06 {vfsource}
-+ 4.34e-06 0 5.01e-06 0 5.21e-06 {vfsource} 5.71e-06 {vfsource}
-+ 5.91e-06 0 6.58e-06 0 6.78e-06 {vfsource} 7.28e-06 {vfsource}
-+ 7.48e-06 0 8.15e-06 0 8.35e-06 {vfsource} 8.85e-06 {vfsource}
-+ 9.05e-06 0 9.72e-06 0 9.92e-06 {vfsource} 1.042e-05 {vfsource}
-+ 1.062e-05 0 1.129e-05 0 1.149e-05 {vfsource} 1.199e-05 {vfsource}
-+ 1.219e-05 0 1.3565e-05 0 1.3765e-05 {vfsource})
++ 1.2e-06 0 1.89e-06 0 2.09e-06 {vfsource} 2.59e-06 {vfsource}
++ 2.79e-06 0 3.48e-06 0 3.68e-06 {vfsource} 4.18e-06 {vfsource}
++ 4.38e-06 0 5.07e-06 0 5.27e-06 {vfsource} 5.77e-06 {vfsource}
++ 5.97e-06 0 6.66e-06 0 6.86e-06 {vfsource} 7.36e-06 {vfsource}
++ 7.56e-06 0 8.25e-06 0 8.45e-06 {vfsource} 8.95e-06 {vfsource}
++ 9.15e-06 0 9.84e-06 0 1.004e-05 {vfsource} 1.054e-05 {vfsource}
++ 1.074e-05 0 1.143e-05 0 1.163e-05 {vfsource} 1.213e-05 {vfsource}
++ 1.233e-05 0 1.3755e-05 0 1.3955e-05 {vfsource})
 Vrd rd_drv 0 PWL(
 + 0 0 1.31e-06 0 1.311e-06 {vdd} {1.31e-06+t_rd} {vdd}
-+ {1.31e-06+t_rd+1n} 0 1.545e-06 0 1.546e-06 {vdd} {1.545e-06+t_rd} {vdd}
-+ {1.545e-06+t_rd+1n} 0 2.88e-06 0 2.881e-06 {vdd} {2.88e-06+t_rd} {vdd}
-+ {2.88e-06+t_rd+1n} 0 3.115e-06 0 3.116e-06 {vdd} {3.115e-06+t_rd} {vdd}
-+ {3.115e-06+t_rd+1n} 0 4.45e-06 0 4.451e-06 {vdd} {4.45e-06+t_rd} {vdd}
-+ {4.45e-06+t_rd+1n} 0 4.685e-06 0 4.686e-06 {vdd} {4.685e-06+t_rd} {vdd}
-+ {4.685e-06+t_rd+1n} 0 6.02e-06 0 6.021e-06 {vdd} {6.02e-06+t_rd} {vdd}
-+ {6.02e-06+t_rd+1n} 0 6.255e-06 0 6.256e-06 {vdd} {6.255e-06+t_rd} {vdd}
-+ {6.255e-06+t_rd+1n} 0 7.59e-06 0 7.591e-06 {vdd} {7.59e-06+t_rd} {vdd}
-+ {7.59e-06+t_rd+1n} 0 7.825e-06 0 7.826e-06 {vdd} {7.825e-06+t_rd} {vdd}
-+ {7.825e-06+t_rd+1n} 0 9.16e-06 0 9.161e-06 {vdd} {9.16e-06+t_rd} {vdd}
-+ {9.16e-06+t_rd+1n} 0 9.395e-06 0 9.396e-06 {vdd} {9.395e-06+t_rd} {vdd}
-+ {9.395e-06+t_rd+1n} 0 1.073e-05 0 1.0731e-05 {vdd} {1.073e-05+t_rd} {vdd}
-+ {1.073e-05+t_rd+1n} 0 1.0965e-05 0 1.0966e-05 {vdd} {1.097e-05+t_rd} {vdd}
-+ {1.097e-05+t_rd+1n} 0 1.23e-05 0 1.2301e-05 {vdd} {1.23e-05+t_rd} {vdd}
-+ {1.23e-05+t_rd+1n} 0 1.2535e-05 0 1.2536e-05 {vdd} {1.254e-05+t_rd} {vdd}
-+ {1.254e-05+t_rd+1n} 0 1.277e-05 0 1.2771e-05 {vdd} {1.277e-05+t_rd} {vdd}
-+ {1.277e-05+t_rd+1n} 0 1.3005e-05 0 1.3006e-05 {vdd} {1.301e-05+t_rd} {vdd}
-+ {1.301e-05+t_rd+1n} 0 1.324e-05 0 1.3241e-05 {vdd} {1.324e-05+t_rd} {vdd}
-+ {1.324e-05+t_rd+1n} 0 1.3875e-05 0 1.3876e-05 {vdd} {1.388e-05+t_rd} {vdd}
-+ {1.388e-05+t_rd+1n} 0)
++ {1.31e-06+t_rd+1n} 0 1.555e-06 0 1.556e-06 {vdd} {1.555e-06+t_rd} {vdd}
++ {1.555e-06+t_rd+1n} 0 2.9e-06 0 2.901e-06 {vdd} {2.9e-06+t_rd} {vdd}
++ {2.9e-06+t_rd+1n} 0 3.145e-06 0 3.146e-06 {vdd} {3.145e-06+t_rd} {vdd}
++ {3.145e-06+t_rd+1n} 0 4.49e-06 0 4.491e-06 {vdd} {4.49e-06+t_rd} {vdd}
++ {4.49e-06+t_rd+1n} 0 4.735e-06 0 4.736e-06 {vdd} {4.735e-06+t_rd} {vdd}
++ {4.735e-06+t_rd+1n} 0 6.08e-06 0 6.081e-06 {vdd} {6.08e-06+t_rd} {vdd}
++ {6.08e-06+t_rd+1n} 0 6.325e-06 0 6.326e-06 {vdd} {6.325e-06+t_rd} {vdd}
++ {6.325e-06+t_rd+1n} 0 7.67e-06 0 7.671e-06 {vdd} {7.67e-06+t_rd} {vdd}
++ {7.67e-06+t_rd+1n} 0 7.915e-06 0 7.916e-06 {vdd} {7.915e-06+t_rd} {vdd}
++ {7.915e-06+t_rd+1n} 0 9.26e-06 0 9.261e-06 {vdd} {9.26e-06+t_rd} {vdd}
++ {9.26e-06+t_rd+1n} 0 9.505e-06 0 9.506e-06 {vdd} {9.505e-06+t_rd} {vdd}
++ {9.505e-06+t_rd+1n} 0 1.085e-05 0 1.0851e-05 {vdd} {1.085e-05+t_rd} {vdd}
++ {1.085e-05+t_rd+1n} 0 1.1095e-05 0 1.1096e-05 {vdd} {1.11e-05+t_rd} {vdd}
++ {1.11e-05+t_rd+1n} 0 1.244e-05 0 1.2441e-05 {vdd} {1.244e-05+t_rd} {vdd}
++ {1.244e-05+t_rd+1n} 0 1.2685e-05 0 1.2686e-05 {vdd} {1.269e-05+t_rd} {vdd}
++ {1.269e-05+t_rd+1n} 0 1.293e-05 0 1.2931e-05 {vdd} {1.293e-05+t_rd} {vdd}
++ {1.293e-05+t_rd+1n} 0 1.3175e-05 0 1.3176e-05 {vdd} {1.318e-05+t_rd} {vdd}
++ {1.318e-05+t_rd+1n} 0 1.342e-05 0 1.3421e-05 {vdd} {1.342e-05+t_rd} {vdd}
++ {1.342e-05+t_rd+1n} 0 1.4065e-05 0 1.4066e-05 {vdd} {1.407e-05+t_rd} {vdd}
++ {1.407e-05+t_rd+1n} 0)
 Vse saenb_drv 0 PWL(
 + 0 {vdd} {1.31e-06+t_sae} {vdd} {1.31e-06+t_sae+1n} 0 {1.31e-06+t_rd} 0
-+ {1.31e-06+t_rd+1n} {vdd} {1.545e-06+t_sae} {vdd} {1.545e-06+t_sae+1n} 0 {1.545e-06+t_rd} 0
-+ {1.545e-06+t_rd+1n} {vdd} {2.88e-06+t_sae} {vdd} {2.88e-06+t_sae+1n} 0 {2.88e-06+t_rd} 0
-+ {2.88e-06+t_rd+1n} {vdd} {3.115e-06+t_sae} {vdd} {3.115e-06+t_sae+1n} 0 {3.115e-06+t_rd} 0
-+ {3.115e-06+t_rd+1n} {vdd} {4.45e-06+t_sae} {vdd} {4.45e-06+t_sae+1n} 0 {4.45e-06+t_rd} 0
-+ {4.45e-06+t_rd+1n} {vdd} {4.685e-06+t_sae} {vdd} {4.685e-06+t_sae+1n} 0 {4.685e-06+t_rd} 0
-+ {4.685e-06+t_rd+1n} {vdd} {6.02e-06+t_sae} {vdd} {6.02e-06+t_sae+1n} 0 {6.02e-06+t_rd} 0
-+ {6.02e-06+t_rd+1n} {vdd} {6.255e-06+t_sae} {vdd} {6.255e-06+t_sae+1n} 0 {6.255e-06+t_rd} 0
-+ {6.255e-06+t_rd+1n} {vdd} {7.59e-06+t_sae} {vdd} {7.59e-06+t_sae+1n} 0 {7.59e-06+t_rd} 0
-+ {7.59e-06+t_rd+1n} {vdd} {7.825e-06+t_sae} {vdd} {7.825e-06+t_sae+1n} 0 {7.825e-06+t_rd} 0
-+ {7.825e-06+t_rd+1n} {vdd} {9.16e-06+t_sae} {vdd} {9.16e-06+t_sae+1n} 0 {9.16e-06+t_rd} 0
-+ {9.16e-06+t_rd+1n} {vdd} {9.395e-06+t_sae} {vdd} {9.395e-06+t_sae+1n} 0 {9.395e-06+t_rd} 0
-+ {9.395e-06+t_rd+1n} {vdd} {1.073e-05+t_sae} {vdd} {1.073e-05+t_sae+1n} 0 {1.073e-05+t_rd} 0
-+ {1.073e-05+t_rd+1n} {vdd} {1.097e-05+t_sae} {vdd} {1.097e-05+t_sae+1n} 0 {1.097e-05+t_rd} 0
-+ {1.097e-05+t_rd+1n} {vdd} {1.23e-05+t_sae} {vdd} {1.23e-05+t_sae+1n} 0 {1.23e-05+t_rd} 0
-+ {1.23e-05+t_rd+1n} {vdd} {1.254e-05+t_sae} {vdd} {1.254e-05+t_sae+1n} 0 {1.254e-05+t_rd} 0
-+ {1.254e-05+t_rd+1n} {vdd} {1.277e-05+t_sae} {vdd} {1.277e-05+t_sae+1n} 0 {1.277e-05+t_rd} 0
-+ {1.277e-05+t_rd+1n} {vdd} {1.301e-05+t_sae} {vdd} {1.301e-05+t_sae+1n} 0 {1.301e-05+t_rd} 0
-+ {1.301e-05+t_rd+1n} {vdd} {1.324e-05+t_sae} {vdd} {1.324e-05+t_sae+1n} 0 {1.324e-05+t_rd} 0
-+ {1.324e-05+t_rd+1n} {vdd} {1.388e-05+t_sae} {vdd} {1.388e-05+t_sae+1n} 0 {1.388e-05+t_rd} 0
-+ {1.388e-05+t_rd+1n} {vdd})
++ {1.31e-06+t_rd+1n} {vdd} {1.555e-06+t_sae} {vdd} {1.555e-06+t_sae+1n} 0 {1.555e-06+t_rd} 0
++ {1.555e-06+t_rd+1n} {vdd} {2.9e-06+t_sae} {vdd} {2.9e-06+t_sae+1n} 0 {2.9e-06+t_rd} 0
++ {2.9e-06+t_rd+1n} {vdd} {3.145e-06+t_sae} {vdd} {3.145e-06+t_sae+1n} 0 {3.145e-06+t_rd} 0
++ {3.145e-06+t_rd+1n} {vdd} {4.49e-06+t_sae} {vdd} {4.49e-06+t_sae+1n} 0 {4.49e-06+t_rd} 0
++ {4.49e-06+t_rd+1n} {vdd} {4.735e-06+t_sae} {vdd} {4.735e-06+t_sae+1n} 0 {4.735e-06+t_rd} 0
++ {4.735e-06+t_rd+1n} {vdd} {6.08e-06+t_sae} {vdd} {6.08e-06+t_sae+1n} 0 {6.08e-06+t_rd} 0
++ {6.08e-06+t_rd+1n} {vdd} {6.325e-06+t_sae} {vdd} {6.325e-06+t_sae+1n} 0 {6.325e-06+t_rd} 0
++ {6.325e-06+t_rd+1n} {vdd} {7.67e-06+t_sae} {vdd} {7.67e-06+t_sae+1n} 0 {7.67e-06+t_rd} 0
++ {7.67e-06+t_rd+1n} {vdd} {7.915e-06+t_sae} {vdd} {7.915e-06+t_sae+1n} 0 {7.915e-06+t_rd} 0
++ {7.915e-06+t_rd+1n} {vdd} {9.26e-06+t_sae} {vdd} {9.26e-06+t_sae+1n} 0 {9.26e-06+t_rd} 0
++ {9.26e-06+t_rd+1n} {vdd} {9.505e-06+t_sae} {vdd} {9.505e-06+t_sae+1n} 0 {9.505e-06+t_rd} 0
++ {9.505e-06+t_rd+1n} {vdd} {1.085e-05+t_sae} {vdd} {1.085e-05+t_sae+1n} 0 {1.085e-05+t_rd} 0
++ {1.085e-05+t_rd+1n} {vdd} {1.11e-05+t_sae} {vdd} {1.11e-05+t_sae+1n} 0 {1.11e-05+t_rd} 0
++ {1.11e-05+t_rd+1n} {vdd} {1.244e-05+t_sae} {vdd} {1.244e-05+t_sae+1n} 0 {1.244e-05+t_rd} 0
++ {1.244e-05+t_rd+1n} {vdd} {1.269e-05+t_sae} {vdd} {1.269e-05+t_sae+1n} 0 {1.269e-05+t_rd} 0
++ {1.269e-05+t_rd+1n} {vdd} {1.293e-05+t_sae} {vdd} {1.293e-05+t_sae+1n} 0 {1.293e-05+t_rd} 0
++ {1.293e-05+t_rd+1n} {vdd} {1.318e-05+t_sae} {vdd} {1.318e-05+t_sae+1n} 0 {1.318e-05+t_rd} 0
++ {1.318e-05+t_rd+1n} {vdd} {1.342e-05+t_sae} {vdd} {1.342e-05+t_sae+1n} 0 {1.342e-05+t_rd} 0
++ {1.342e-05+t_rd+1n} {vdd} {1.407e-05+t_sae} {vdd} {1.407e-05+t_sae+1n} 0 {1.407e-05+t_rd} 0
++ {1.407e-05+t_rd+1n} {vdd})
 Vmrg mrg_drv 0 PWL(
-+ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.268e-05 {vdd}
-+ 1.2681e-05 0 1.2915e-05 0 1.2916e-05 {vdd} 1.3865e-05 {vdd}
-+ 1.3866e-05 0)
++ 0 0 1.3e-06 0 1.301e-06 {vdd} 1.283e-05 {vdd}
++ 1.2831e-05 0 1.3075e-05 0 1.3076e-05 {vdd} 1.4055e-05 {vdd}
++ 1.4056e-05 0)
 Vpgm pgm_drv 0 PWL(
 + 0 0 6e-07 0 6.01e-07 {vdd} 9e-07 {vdd}
-+ 9.01e-07 0 2.17e-06 0 2.171e-06 {vdd} 2.47e-06 {vdd}
-+ 2.471e-06 0 3.74e-06 0 3.741e-06 {vdd} 4.04e-06 {vdd}
-+ 4.041e-06 0 5.31e-06 0 5.311e-06 {vdd} 5.61e-06 {vdd}
-+ 5.611e-06 0 6.88e-06 0 6.881e-06 {vdd} 7.18e-06 {vdd}
-+ 7.181e-06 0 8.45e-06 0 8.451e-06 {vdd} 8.75e-06 {vdd}
-+ 8.751e-06 0 1.002e-05 0 1.0021e-05 {vdd} 1.032e-05 {vdd}
-+ 1.0321e-05 0 1.159e-05 0 1.1591e-05 {vdd} 1.189e-05 {vdd}
-+ 1.1891e-05 0 1.3885e-05 0 1.3886e-05 {vdd} {1.388e-05+t_rd-10n} {vdd}
-+ {1.388e-05+t_rd-9n} 0)
++ 9.01e-07 0 2.19e-06 0 2.191e-06 {vdd} 2.49e-06 {vdd}
++ 2.491e-06 0 3.78e-06 0 3.781e-06 {vdd} 4.08e-06 {vdd}
++ 4.081e-06 0 5.37e-06 0 5.371e-06 {vdd} 5.67e-06 {vdd}
++ 5.671e-06 0 6.96e-06 0 6.961e-06 {vdd} 7.26e-06 {vdd}
++ 7.261e-06 0 8.55e-06 0 8.551e-06 {vdd} 8.85e-06 {vdd}
++ 8.851e-06 0 1.014e-05 0 1.0141e-05 {vdd} 1.044e-05 {vdd}
++ 1.0441e-05 0 1.173e-05 0 1.1731e-05 {vdd} 1.203e-05 {vdd}
++ 1.2031e-05 0 1.4075e-05 0 1.4076e-05 {vdd} {1.407e-05+t_rd-10n} {vdd}
++ {1.407e-05+t_rd-9n} 0)
 Vdin din_drv 0 PWL(
 + 0 0 2e-07 0 2.01e-07 {vdd} 1.455e-06 {vdd}
-+ 1.456e-06 0 2.87e-06 0 2.871e-06 {vdd} 3.025e-06 {vdd}
-+ 3.026e-06 0 3.34e-06 0 3.341e-06 {vdd} 4.595e-06 {vdd}
-+ 4.596e-06 0 6.01e-06 0 6.011e-06 {vdd} 6.165e-06 {vdd}
-+ 6.166e-06 0 7.58e-06 0 7.581e-06 {vdd} 7.735e-06 {vdd}
-+ 7.736e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.305e-06 {vdd}
-+ 9.306e-06 0 1.072e-05 0 1.0721e-05 {vdd} 1.0875e-05 {vdd}
-+ 1.0876e-05 0 1.119e-05 0 1.1191e-05 {vdd} 1.2445e-05 {vdd}
-+ 1.2446e-05 0 1.2915e-05 0 1.2916e-05 {vdd} 1.315e-05 {vdd}
-+ 1.3151e-05 0)
++ 1.456e-06 0 2.89e-06 0 2.891e-06 {vdd} 3.045e-06 {vdd}
++ 3.046e-06 0 3.38e-06 0 3.381e-06 {vdd} 4.635e-06 {vdd}
++ 4.636e-06 0 6.07e-06 0 6.071e-06 {vdd} 6.225e-06 {vdd}
++ 6.226e-06 0 7.66e-06 0 7.661e-06 {vdd} 7.815e-06 {vdd}
++ 7.816e-06 0 8.15e-06 0 8.151e-06 {vdd} 9.405e-06 {vdd}
++ 9.406e-06 0 1.084e-05 0 1.0841e-05 {vdd} 1.0995e-05 {vdd}
++ 1.0996e-05 0 1.133e-05 0 1.1331e-05 {vdd} 1.2585e-05 {vdd}
++ 1.2586e-05 0 1.3075e-05 0 1.3076e-05 {vdd} 1.332e-05 {vdd}
++ 1.3321e-05 0)
 Va0 a0_drv 0 PWL(
-+ 0 0 1.77e-06 0 1.771e-06 {vdd} 3.34e-06 {vdd}
-+ 3.341e-06 0 4.91e-06 0 4.911e-06 {vdd} 6.48e-06 {vdd}
-+ 6.481e-06 0 8.05e-06 0 8.051e-06 {vdd} 9.62e-06 {vdd}
-+ 9.621e-06 0 1.119e-05 0 1.1191e-05 {vdd} 1.3465e-05 {vdd}
-+ 1.3466e-05 0)
++ 0 0 1.79e-06 0 1.791e-06 {vdd} 3.38e-06 {vdd}
++ 3.381e-06 0 4.97e-06 0 4.971e-06 {vdd} 6.56e-06 {vdd}
++ 6.561e-06 0 8.15e-06 0 8.151e-06 {vdd} 9.74e-06 {vdd}
++ 9.741e-06 0 1.133e-05 0 1.1331e-05 {vdd} 1.3655e-05 {vdd}
++ 1.3656e-05 0)
 Va1 a1_drv 0 PWL(
-+ 0 0 3.34e-06 0 3.341e-06 {vdd} 6.48e-06 {vdd}
-+ 6.481e-06 0 9.62e-06 0 9.621e-06 {vdd} 1.3465e-05 {vdd}
-+ 1.3466e-05 0)
++ 0 0 3.38e-06 0 3.381e-06 {vdd} 6.56e-06 {vdd}
++ 6.561e-06 0 9.74e-06 0 9.741e-06 {vdd} 1.3655e-05 {vdd}
++ 1.3656e-05 0)
 Va2 a2_drv 0 PWL(
-+ 0 0 6.48e-06 0 6.481e-06 {vdd} 1.3465e-05 {vdd}
-+ 1.3466e-05 0)
++ 0 0 6.56e-06 0 6.561e-06 {vdd} 1.3655e-05 {vdd}
++ 1.3656e-05 0)
 
 * output latches start at 0
 .ic v(xdut.xcp0.xsaa_q)=0 v(xdut.xcp0.xsaa_qb)={vdd} v(xdut.xcp0.xsab_q)=0 v(xdut.xcp0.xsab_qb)={vdd} v(xdut.xcp1.xsaa_q)=0 v(xdut.xcp1.xsaa_qb)={vdd} v(xdut.xcp1.xsab_q)=0 v(xdut.xcp1.xsab_qb)={vdd} v(xdut.xcp2.xsaa_q)=0 v(xdut.xcp2.xsaa_qb)={vdd} v(xdut.xcp2.xsab_q)=0 v(xdut.xcp2.xsab_qb)={vdd} v(xdut.xcp3.xsaa_q)=0 v(xdut.xcp3.xsaa_qb)={vdd} v(xdut.xcp3.xsab_q)=0 v(xdut.xcp3.xsab_qb)={vdd}
 
 .control
 set num_threads=1
-tran 1n 1.43e-05 0 10n
+tran 1n 1.45e-05 0 10n
 let half = v(vdd)[0]/2
 compose expected values 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 1 1 1 1 1 0 1 0 0 0 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 1 1 1 0 1 0 0 1 0 0 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1 1 0 1 0 0 1 0 1
 let reads = 20

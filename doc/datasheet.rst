@@ -222,8 +222,9 @@ Timing
      - 135 ns
      - SAENb rises with RD's fall
    * - t_RD,low, RD low between reads
-     - 100 ns
-     - at 50 ns, the third of three back-to-back reads at ss, -40 C read wrong
+     - 110 ns
+     - 1.2 times the longest recovery, 91.8 ns after a read whose SAENb never fell (ss, 105 C,
+       IBIAS 0.8 uA, recovery bench, extracted core)
    * - t_mode,setup, MRG and DIN steady before RD rises
      - 10 ns
      -

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first two releases were built, with its cause and
+Each entry is a failure met while the macro was built, with its cause and
 the fix now in the design. Every figure is from a schematic simulation in ngspice 45, made
 with ``signoff sim`` on the bench and at the corner that the entry names, or on a copy of
 that bench's deck cut down to the part in question.
@@ -54,9 +54,15 @@ RD falls, 45 ns after SAENb, which is when the macro's own read ends.
 
 **Back-to-back reads at ss (macro bench, ss, -40 C, second release).** With RD low for only 50 ns
 between reads, the third of three back-to-back reads returned 0xFF instead of 0xA5 in a margin
-read with DIN = 0. The cause was not isolated; with RD low for 100 ns every read is right at
-every corner, so the datasheet asks for 100 ns (t_rd_low) and the macro bench runs its reads
-at exactly that spacing.
+read with DIN = 0. The recovery bench (``make recovery``, extracted core) now measures how long
+after RD falls the read path is back at idle: RWL below 0.1 V, VBP within 10 mV of VDD, the bias
+gate and ramps at VSS, PRE, LDENB and the amplifier controls above 90% of VDD, and every
+amplifier's tail, drains and outputs below 0.1 V. A read that fires is back within 5.7 ns at
+ss, -40 C and within 45 ns at 105 C. A read whose SAENb never falls ends only when RD falls, and
+the slow word-line pull-down then needs up to 91.8 ns (ss, 105 C, IBIAS 0.8 uA). At ss, -40 C
+every fired read had recovered well inside 50 ns, so these nodes do not explain the wrong third
+read, and its cause is still not isolated. The datasheet's t_RD,low is 110 ns, 1.2 times the
+longest recovery, and the macro bench runs its reads at exactly that spacing.
 
 **Systematic offset of the first drawing (trip bench on the extracted core, ss, second release).** The
 first layout of ``hesfuse_colpair`` passed DRC and LVS, but with no mismatch at all every bit
@@ -82,6 +88,36 @@ draw). What makes all eight amplifiers of that sample slow was not traced.
 study proposed 32 um2 a device. It took the read energy at tt to 39.0 pJ against the locked
 40 and the shortest working t_SAE at ss, 105 C to 77.0 ns, past the 75 ns that the 90 ns
 datasheet t_SAE allows. At 16 um2 these are 36.2 pJ and 71.8 ns.
+
+Sampled read (tried, not taken)
+-------------------------------
+
+A read sampled at an internal edge was built and run on the extracted core, and then left out
+of the macro. A settle replica in ``hesfuse_bias`` (a copy of one load into a res_high_po line
+and a MIM capacitor, held at VSS by a copy of the precharge device until PRE lets go) opened
+the input switches 46 to 80 ns after RD, the read ended there with loads and bias off, and the
+amplifiers fired at the later of SAENb and the read end. It met the settle error (at most
+0.95 mV), access (at most 102 ns with SAENb 5 ns after RD), read energy (28.9 pJ at tt) and the
+intact-fuse peak at IBIAS 1.2 uA (15.1 uA at ff), after four failures on the way:
+
+- The read end taken from a plain gate on SATRACK turned the bias off before the switches had
+  opened (6.2 mV off the settled difference at ff, -40 C), so it waits for a skewed inverter.
+- A replica started at bias ready ran ahead of PRE's slow release at sf, 105 C (2.5 mV), so a
+  copy of the precharge device on PRE holds it.
+- Tails fired on LDENB's slow edge were half on when the drains were released, and reads of
+  25 mV went wrong at tt and ff, 105 C, so the fire needs a sharp edge.
+- The 4 um word-line PMOS kicked RWL 27 mV above VDD as it turned off (17.98 uA in an intact
+  fuse at ff, IBIAS 1.2 uA), so its pre-driver is slow.
+
+Its trip bench then gave every bit of a run the same normal trip, up to 2.27 kohm at ss over 16
+samples (mean + 3 sigma 2.32 kohm against the locked 2.5), moving with the time between the
+read end and the fire. The cause is the trapezoidal rule: the held gates float on capacitors for
+tens of nanoseconds, and after the fire they ring point to point, so the decision follows the
+integration and not the circuit. With gear integration the same nominal runs gave 0.12 to
+0.14 kohm at tt and ss for SAENb 5 ns and 90 ns after RD. Two trip runs at a time at tt took 77 s
+each with the trapezoidal rule and 119 s with gear, against about 50 s for the macro as it is, so the trip
+bench's 85 runs would not fit the CI budget. The macro keeps the fixed sense edge until the
+sampled read can be simulated at the trip bench's cost.
 
 Program path
 ------------

@@ -153,11 +153,11 @@ the settling run, and the 12-bit ``timeout`` runs from the entry to each wait on
      - FSOURCE within 10 mV of 0 V when RD rises and while RD is high, given the
        supply's 20 us settling time after FSHI falls
    * - ``READ_SETUP_LENGTH``
-     - 3
-     - 60 ns
-     - 54.5 ns
+     - 4
+     - 80 ns
+     - 72.7 ns
      - MRG and DIN steady from 10 ns before RD rises. With READ_HOLD and CHECK, RD is
-       low for 6 clocks (109 ns at 55 MHz) between two reads, against t_RD,low (100 ns).
+       low for 7 clocks (127 ns at 55 MHz) between two reads, against t_RD,low (110 ns).
    * - ``SENSE_LENGTH``
      - 5
      - 100 ns

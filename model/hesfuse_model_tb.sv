@@ -17,6 +17,7 @@ module hesfuse_model_tb;
 
   localparam logic [7:0] byte_written = 8'h08;
   localparam real step = 0.001;
+  `include "hesfuse_timing_model.svh"
 
   integer failures = 0, cases = 0, violations_before;
 
@@ -45,7 +46,7 @@ module hesfuse_model_tb;
   endtask
 
   // Reads start 20 ns after the call, which covers t_mode,hold after the read before, and set MRG
-  // and DIN 100 ns ahead of RD, which covers t_mode,setup and t_RD,low.
+  // and DIN 100 ns ahead of RD, which covers t_mode,setup and, with those 20 ns, t_RD,low.
   task automatic read(logic mrg, logic din, real sae = 90.0, real rd = 135.0);
     #20 MRG = mrg;
     DIN = din;
@@ -173,7 +174,7 @@ module hesfuse_model_tb;
     // t_RD,low
     mark();
     read(1'b0, 1'b0);
-    #(100 - step) RD = 1'b1;
+    #(t_rd_low - step) RD = 1'b1;
     #90 SAENB = 1'b0;
     #45 RD = 1'b0;
     SAENB = 1'b1;
@@ -181,7 +182,7 @@ module hesfuse_model_tb;
     recover("t_RD,low one step short");
     mark();
     read(1'b0, 1'b0);
-    #100 RD = 1'b1;
+    #(t_rd_low) RD = 1'b1;
     #90 SAENB = 1'b0;
     #45 RD = 1'b0;
     SAENB = 1'b1;

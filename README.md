@@ -60,7 +60,7 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 |---|---|---|
 | t_SAE | 90 ns | SAENb falls this long after RD rises; at least 1.2 times the shortest working t_SAE at the worst corner |
 | t_RD | 135 ns | RD high; SAENb rises with RD's fall |
-| t_RD,low | 100 ns | RD low between reads |
+| t_RD,low | 110 ns | RD low between reads, 1.2 times the longest recovery (`make recovery`) |
 | t_mode,setup | 10 ns | MRG and DIN steady before RD rises |
 | t_mode,hold | 10 ns | MRG and DIN steady after RD falls, while RWL falls below 0.5 V |
 
