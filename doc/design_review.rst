@@ -440,3 +440,35 @@ trip benches at single corners.
      - The datasheet says that every read must fire, and that MRG and DIN must be held
        50 ns after RD for one that does not.
      - sequencer bench (every read fires); datasheet read timing
+   * - 45
+     - The sense edge is fixed at the pin for the worst corner. A typical read pays for the
+       loads until SAENb falls (35.9 pJ at tt), and at ss and sf the word line and the
+       margin-mode lines are still moving when SAENb falls (SL - SLB 19.7 mV at 100 ns
+       against 15.2 mV settled at sf).
+     - medium
+     - A sampled read was built and met its own settle, access, energy and peak figures, but
+       its trip bench decided on trapezoidal ringing of the floating held gates, and with gear
+       integration a trip run costs more than the CI budget allows. Not taken (design
+       failures, Sampled read). The fixed sense edge stays.
+     - design failures, Sampled read
+   * - 46
+     - The model bench's transistor search ended on a 5% bracket, which alone moves
+       model.trip_error_pct by 2.5%.
+     - low
+     - Nine reads a polarity from 50 ohm to 50 kohm, a 1.36% bracket, printed as
+       model.search_resolution_pct beside the error.
+     - model bench, row model_trip
+   * - 47
+     - The read timing stood in three places (the timing include, the model's limits, the
+       sequencer's counts), which could drift apart.
+     - medium
+     - benches/make_timing.py writes the model's limits and the sequencer's clock counts from
+       the timing include, and a test fails when the committed files differ from it.
+     - tests/test_timing.py; make model-test; sequencer bench
+   * - 48
+     - A read whose SAENb never falls ends only with RD, and the read path then needs up to
+       91.8 ns to be back at idle (RWL below 0.1 V, ss, 105 C, IBIAS 0.8 uA), against a
+       t_RD,low of 100 ns.
+     - medium
+     - t_RD,low is 110 ns, 1.2 times that recovery. Fired reads recover within 45 ns.
+     - recovery bench (make recovery); macro bench reads at exactly t_RD,low

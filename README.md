@@ -158,6 +158,8 @@ failed is on the pending list.
 | `make layout` | draws build/gds/hesfuse_colpair.gds with layout/hesfuse_colpair.py ($PYTHON_EXE, which has KLayout's module) |
 | `make trip CORNER=ss` | one bench at one corner (also access, fusepeak, program, power, startup) |
 | `make crossings`, `make mismatch`, `make bias-range` | records outside CI: every bench at the corner crossings, 48 trip samples at ff and sf, fusepeak and trip at both ends of IBIAS |
+| `make schematic RUN=path` | every bench of the macro at every corner on the schematic, and a table of each row beside the extracted run in RUN (build/schematic/compare.md) |
+| `make recovery` | how long the read path takes after RD falls to be back at idle, at ss and fs and at IBIAS 0.8 uA, which sets t_RD,low |
 | `make yield RUN=path` | the model's trip figures over 10,000 offset and ratio draws a corner, with the sigmas of the trip samples and the model parameters of the run in RUN (default build/signoff/hesfuse), into build/yield/ |
 | `make yield-plot LABEL="run name"` | the histograms of the last `make yield`, doc/trip_yield.png |
 | `make decks`, `make cases` | rewrite the generated decks with the model's and the sequencer's read timing, and the trip record test cases |
