@@ -2,10 +2,11 @@
 """Every row of two sign-off runs side by side: the schematic and the extracted core."""
 
 import argparse
-import csv
+import os
 import sys
 
-COLUMNS = ["row", "where", "value", "unit", "netlist"]
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import plots  # noqa: E402
 
 
 class CompareError(Exception):
@@ -15,19 +16,9 @@ class CompareError(Exception):
 def read_values(path):
     """{(row, where): ([values], unit, netlist)} in the file's order. A 3-sigma row has
     two values at a place, the two ends of its spread."""
-    try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise CompareError(f"{path}: {error.strerror}")
     values = {}
-    with handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header != COLUMNS:
-            raise CompareError(f"{path}: header {header} is not {COLUMNS}")
-        for number, fields in enumerate(reader, start=2):
-            if len(fields) != len(COLUMNS):
-                raise CompareError(f"{path}, line {number}: {len(fields)} fields")
+    try:
+        for number, fields in plots.value_lines(path):
             row, where, value, unit, netlist = fields
             try:
                 value = float(value)
@@ -37,6 +28,8 @@ def read_values(path):
             if known[1:] != (unit, netlist):
                 raise CompareError(f"{path}, line {number}: {row} at {where} in another unit or netlist")
             known[0].append(value)
+    except plots.ValuesError as error:
+        raise CompareError(str(error))
     return values
 
 

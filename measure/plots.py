@@ -20,13 +20,12 @@ class ValuesError(Exception):
     pass
 
 
-def read_values(path):
-    """{(row, corner, temp): [values]} from values.csv, temp None where the row has none."""
+def value_lines(path):
+    """(line number, fields) of every row of a values.csv, its header checked."""
     try:
         handle = open(path, newline="")
     except OSError as error:
         raise ValuesError(f"{path}: {error.strerror}")
-    values = {}
     with handle:
         reader = csv.reader(handle)
         header = next(reader, None)
@@ -35,17 +34,24 @@ def read_values(path):
         for number, fields in enumerate(reader, start=2):
             if len(fields) != len(COLUMNS):
                 raise ValuesError(f"{path}, line {number}: {len(fields)} fields")
-            row, where, value = fields[0], fields[1], fields[2]
-            match = WHERE.match(where)
-            if not match:
-                raise ValuesError(f"{path}, line {number}: corner \"{where}\" not understood")
-            try:
-                number_value = float(value)
-            except ValueError:
-                raise ValuesError(f"{path}, line {number}: value \"{value}\" is not a number")
-            temp = match.group("temp")
-            key = (row, match.group("corner"), float(temp) if temp is not None else None)
-            values.setdefault(key, []).append(number_value)
+            yield number, fields
+
+
+def read_values(path):
+    """{(row, corner, temp): [values]} from values.csv, temp None where the row has none."""
+    values = {}
+    for number, fields in value_lines(path):
+        row, where, value = fields[0], fields[1], fields[2]
+        match = WHERE.match(where)
+        if not match:
+            raise ValuesError(f"{path}, line {number}: corner \"{where}\" not understood")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ValuesError(f"{path}, line {number}: value \"{value}\" is not a number")
+        temp = match.group("temp")
+        key = (row, match.group("corner"), float(temp) if temp is not None else None)
+        values.setdefault(key, []).append(number_value)
     return values
 
 
