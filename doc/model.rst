@@ -112,10 +112,10 @@ the same cells at commit 2ea8338:
      - 4.4%
      - 0.17
 
-The table's transistor search resolves 5%. With the 1.36% search on run G's cells
-(``signoff sim signoff/hesfuse.toml model --corner tt,sf``, model figures from the model,
-transistor figures from the schematic blocks with the extracted hesfuse_colpair) the two
-corners gave:
+The table's transistor search resolves 5%. Run H (the whole ``.ci/run`` on a clean clone of
+commit e423182 under ``taskset -c 0,1``, the same cells as run G) has the 1.36% search at every
+corner. Model figures come from the model, transistor figures from the schematic blocks with
+the extracted hesfuse_colpair.
 
 .. list-table::
    :header-rows: 1
@@ -124,18 +124,34 @@ corners gave:
      - Model margin trip, kohm
      - Transistor margin trip, kohm
      - Largest difference
-     - Search resolution
+     - Model normal trip, kohm
    * - tt
      - 9.90 to 10.08
      - 9.84
      - 2.5%
-     - 1.36%
+     - 0.19
+   * - ss
+     - 10.76 to 10.94
+     - 10.11 to 10.24
+     - 8.3%
+     - 0.19
+   * - ff
+     - 8.95 to 9.15
+     - 8.95 to 9.07
+     - 0.8%
+     - 0.20
    * - sf
      - 8.20 to 8.41
      - 8.04 to 8.14
      - 4.7%
-     - 1.36%
+     - 0.20
+   * - fs
+     - 11.72 to 11.87
+     - 11.57
+     - 2.6%
+     - 0.17
 
+Every corner's search ends on a bracket of 1.36% (model.search_resolution_pct).
 The same command with the 5.0% search gave 2.6% at tt and 9.1% at sf, as in run G.
 At tt the difference stays at 2.5%, so it is not the search's. The transistors trip at
 9.84 kohm in both polarities there, while the model's two polarities differ by twice the

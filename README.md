@@ -66,7 +66,11 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 
 ## Results
 
-Every figure below is from run G, the whole `.ci/run` on a clean clone of commit 84b7f3f
+Run H, the whole `.ci/run` on a clean clone of commit e423182 under `taskset -c 0,1` with
+nothing else running (2026-12-24, 4,760 s, 9,110 CPU-s), ended SIGNOFF PASS for both
+configurations and gave every transistor row the same figure as run G; the model row and the
+sequencer's slack changed (below). doc/schematic.rst sets every row on the schematic beside
+run H. Every other figure below is from run G, the whole `.ci/run` on a clean clone of commit 84b7f3f
 (2026-12-24, 04:00 to 04:40 UTC, 2,371 s on 8 cores, 15,210 CPU-s), which ended SIGNOFF
 PASS for hesfuse_core and for hesfuse. The blocks are simulated at transistor level in
 ngspice 45, the drawn hesfuse_colpair from its extraction (capacitance only) and the other
@@ -97,11 +101,11 @@ every row at every corner to build/signoff/hesfuse/spec/table.md, and the datash
 | startup_vpp | at most 50 mV | 0.74 mV | sf, 105 C | run G, extracted core |
 | mode_hold_cover (RWL low to RD fall) | at least -10 ns | -5.7 ns | ss, 105 C | run G, read path with extracted core |
 | trip_normal_stretch (mean + 3 sigma) | at most 1.5 kohm | 1.45 kohm | ff, 16 samples | run G, extracted core |
-| model_trip (model against transistors, margin trip) | at most 10% | 9.1% | sf | run G, model and extracted core |
+| model_trip (model against transistors, margin trip) | at most 10% | 8.3% | ss | run H, model and extracted core |
 | sequencer_bench (seq_bench.failures) | 0 | 0 | | run G, Icarus, RTL and model |
 | sequencer_reset (seq_reset.unknown_outputs) | 0 | 0 | | run G, Icarus, RTL |
 | sequencer_reset_holds (seq_reset.reset_misses) | 0 | 0 | | run G, Icarus, RTL |
-| sequencer_slack (seq_flow.worst_slack_ns) | at least 0 ns | 0.097 ns | hold, fast corner | run G, routed |
+| sequencer_slack (seq_flow.worst_slack_ns) | at least 0 ns | 0.099 ns | hold, fast corner | run H, routed |
 | sequencer_route (seq_flow.route_violations) | 0 | 0 | | run G, routed |
 
 The four planted faults are caught: the bias switch by standby_current, the layout slip
@@ -109,14 +113,15 @@ by core_read, the copied reference select in hesfuse_ctrl by model_trip, and the
 never retries by sequencer_bench.
 
 The model bench (doc/model.rst) makes the model's parameters from block runs at each corner
-and compares its margin trip with a transistor search on the read path: 2.6% at tt, 6.0% at
-ss, 2.6% at ff, 9.1% at sf and 4.4% at fs. At ss and sf the word line is still rising at the
+and compares its margin trip with a transistor search on the read path, whose last bracket is
+1.36%: in run H 2.5% at tt, 8.3% at ss, 0.8% at ff, 4.7% at sf and 2.6% at fs (run G, with a
+5% bracket, gave 2.6, 6.0, 2.6, 9.1 and 4.4%). At ss and sf the word line is still rising at the
 sense edge and the sense lines have not settled, which the model does not carry. The
 sequencer runs from a 50 MHz clock, and its read counters meet benches/hesfuse_timing.inc at
 that clock with 10% to spare (doc/sequencer.rst). The flow places and routes it on
 sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners with a 5% derate and the flow's own extraction: worst setup slack 4.36 ns slow and
-4.80 ns fast, worst hold slack 0.33 ns slow and 0.097 ns fast, no routing violation, 661
+corners with a 5% derate and the flow's own extraction: worst setup slack 4.39 ns slow and
+4.81 ns fast, worst hold slack 0.33 ns slow and 0.099 ns fast (run H), no routing violation, 661
 cells in 11,842 um2. ``make yield`` (doc/yield.rst) gives the model's trip distributions over
 10,000 draws a corner.
 
@@ -131,16 +136,15 @@ sense amplifiers and, for the margin trip, in the load mirrors (doc/offset.rst).
 tighter than the locked limits that are not met (margin trip 7 to 15 kohm at 3 sigma, read
 energy 32 pJ, the CI budget) are listed in signoff/pending with their figures.
 
-`.ci/run` prints the simulation time of every bench, summed over its runs. In run G the
-trip bench took 9,629 s (85 runs of 113 s), the macro bench 1,743, program 960, access 765,
-fusepeak 494, the model bench 488 and 355 with its fault, the sequencer's flow 385 (on two
-cores, so more in CPU), startup 308, the sequencer bench 40 and 32 with its fault, power
-36 and 31 with its fault, and the drawn core's configuration 149. The whole run took
-15,210 CPU-s, above the 9,000 that a 2-core CI machine allows (signoff/pending). A trip run
-is 17 reads of about 2 s each and some 15 s of netlist expansion for the 690 kit devices of
-the read path, alone on a core, and its CPU time grows by half or more when eight runs share
-this machine's 8 MB cache; the access and macro benches run without device bypass, which
-gave false operating points at ff, -40 C.
+`.ci/run` prints the simulation time of every bench, summed over its runs. In run H, on two
+cores, the trip bench took 5,377 s (85 runs), the macro bench 1,040, the model bench 342 and 590
+with its fault, program 526, access 417, the sequencer's flow 305, fusepeak 293, startup 178,
+power 42 with its fault, the sequencer benches 51 and the drawn core's configuration 98. The
+whole run took 9,110 CPU-s and 79 minutes, above the 9,000 CPU-s and 75 minutes that a 2-core
+CI machine allows (signoff/pending). A trip run is 17 reads of about 2 s each and some 12 s of
+netlist expansion, most of it the kit's binned models copied into each of the read path's kit
+devices. The access and macro benches run without device bypass, which gave false operating
+points at ff, -40 C.
 
 ## Building and testing
 
