@@ -1,9 +1,10 @@
 hesfuse recovery bench: how long after RD falls the read path is back at idle
 * The byte holds 0xA5. A normal read, margin reads with DIN = 1 and DIN = 0, and a normal
 * read in which SAENb never falls, each followed by 400 ns of RD low. A read has recovered
-* once RWL is below 0.1 V, VBP within 10 mV of VDD, the bias gate and ramps at VSS, PRE, LDENB and the amplifier controls above 90% of VDD, and every amplifier's
-* tail, drains and outputs below 0.1 V. recovery_ns is the worst read's time from RD
-* falling through 50% to the last of these.
+* once RWL is below 0.1 V, VBP within 10 mV of VDD, the bias gate and ramps at VSS, PRE,
+* LDENB and the amplifier controls above 90% of VDD, and every amplifier's tail, drains and
+* outputs below 0.1 V. recovery_ns is the worst read's time from RD falling through 50% to
+* the last of these.
 
 .include hesfuse_readpath.inc
 .option klu bypass=0
@@ -11,7 +12,7 @@ hesfuse recovery bench: how long after RD falls the read path is back at idle
 .param fuse_r_t0 = 50k fuse_r_c1 = 50k fuse_r_t2 = 50k fuse_r_c3 = 50k
 .param fuse_r_c4 = 50k fuse_r_t5 = 50k fuse_r_c6 = 50k fuse_r_t7 = 50k
 .param t_start = 10n t_gap = 400n t_period = {1n + t_rd + t_gap}
-.csparam t_stop = {t_start + 4*t_period} period = {t_period} gap = {t_gap}
+.csparam t_stop = {t_start + 4*t_period} gap = {t_gap}
 
 Vvdd VDD 0 {vdd}
 Vrd rd_drv 0 PULSE(0 {vdd} {t_start} 1n 1n {t_rd} {t_period})

@@ -47,7 +47,7 @@ module hesfuse_model_tb;
 
   // Reads start 20 ns after the call, which covers t_mode,hold after the read before, and set MRG
   // and DIN 100 ns ahead of RD, which covers t_mode,setup and, with those 20 ns, t_RD,low.
-  task automatic read(logic mrg, logic din, real sae = 90.0, real rd = 135.0);
+  task automatic read(logic mrg, logic din, real sae = t_sae, real rd = t_rd);
     #20 MRG = mrg;
     DIN = din;
     #100 RD = 1'b1;
@@ -175,16 +175,16 @@ module hesfuse_model_tb;
     mark();
     read(1'b0, 1'b0);
     #(t_rd_low - step) RD = 1'b1;
-    #90 SAENB = 1'b0;
-    #45 RD = 1'b0;
+    #(t_sae) SAENB = 1'b0;
+    #(t_rd - t_sae) RD = 1'b0;
     SAENB = 1'b1;
     expect_violations("t_RD,low one step short", 1);
     recover("t_RD,low one step short");
     mark();
     read(1'b0, 1'b0);
     #(t_rd_low) RD = 1'b1;
-    #90 SAENB = 1'b0;
-    #45 RD = 1'b0;
+    #(t_sae) SAENB = 1'b0;
+    #(t_rd - t_sae) RD = 1'b0;
     SAENB = 1'b1;
     expect_violations("t_RD,low exactly", 0);
     check("and the read is good", DOUT === byte_written);
