@@ -10,8 +10,10 @@
 .param t_rd_low = 110n
 * MRG and DIN: steady from t_mode_setup before RD rises until t_mode_hold after RD
 * falls. The real bound is the read word line: the bypasses follow MRG and DIN while
-* RWL is up, and at ss, 105 C RWL is still above 0.5 V for about 6 ns after RD falls (7 ns
-* with IBIAS at 0.8 uA). This holds for a read that fires: without a SAENb fall the read
-* ends only with RD, and RWL stays above 0.5 V for up to 50 ns after it.
+* RWL is up. t_mode_hold covers RWL's fall below 0.5 V with a programmed word (row
+* mode_hold_cover): at ss, 105 C RWL is still above 0.5 V for about 6 ns after RD falls
+* (7 ns with IBIAS at 0.8 uA). With blank bits at ss and fs, 105 C it does not. All this
+* holds for a read that fires: without a SAENb fall the read ends only with RD, and RWL
+* stays above 0.5 V for up to 50 ns after it.
 .param t_mode_setup = 10n
 .param t_mode_hold = 10n

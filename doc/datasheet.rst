@@ -68,7 +68,9 @@ Pins
        has no pull-down on it, because one would fight the program supply.
    * - IBIAS
      - input
-     - 1 uA into the pin, from a source with compliance
+     - 1 uA from a source with compliance to VDD, such as a PMOS mirror, with at most 10 fF
+       on the pin, source and wire together. The pin's charge enters the bias at each read
+       start, so a larger capacitance fails the intact-fuse peak and the read energy rows.
    * - RD
      - input
      - read request and read-enable pulse
@@ -165,10 +167,11 @@ fuse. Once the drains are released the read ends with the loads off, PRE on and 
 falling. DOUT is valid by the time RD falls and holds until the next SAENb fall.
 
 MRG and DIN select the references, so they must not move while RWL is up. RWL falls for
-some time after RD falls (it is still above 0.5 V about 6 ns after RD at ss, 105 C, and
-7 ns with IBIAS at 0.8 uA), which the 10 ns hold covers. Every read must fire: a read whose
-SAENb never falls ends only when RD falls, and RWL then stays above 0.5 V for up to 50 ns,
-so MRG and DIN must then be held for 50 ns.
+some time after RD falls. With a programmed word RWL is still above 0.5 V about 6 ns after
+RD at ss, 105 C, and 7 ns with IBIAS at 0.8 uA, which the 10 ns hold covers. With blank bits
+RWL falls later, and at ss and fs, 105 C it is still up when the 10 ns hold ends. Every read
+must fire: a read whose SAENb never falls ends only when RD falls, and RWL then stays above
+0.5 V for up to 50 ns, so MRG and DIN must then be held for 50 ns.
 
 Program
 -------
@@ -230,7 +233,8 @@ Timing
      -
    * - t_mode,hold, MRG and DIN steady after RD falls
      - 10 ns
-     - covers RWL's fall below 0.5 V (row mode_hold_cover)
+     - covers RWL's fall below 0.5 V with a programmed word (row mode_hold_cover). With
+       blank bits at ss and fs, 105 C it does not.
    * - PGM pulse
      - 200 us min
      - with RD low. PGM never rises while RD is high.
@@ -254,7 +258,10 @@ Timing
      - the start-up rows are simulated with 1 us ramps
    * - IBIAS
      - 1 uA, 0.8 to 1.2 uA
-     - every row holds at both ends at ff and ss (Corner crossings, section IBIAS range),
+     - 1 uA from a source with compliance to VDD, such as a PMOS mirror, with at most 10 fF
+       on the pin, source and wire together. The pin's charge enters the bias at each read
+       start, so a larger capacitance fails the intact-fuse peak and the read energy rows.
+       Every row holds at both ends at ff and ss (Corner crossings, section IBIAS range),
        but the read energy at tt reaches 40.1 pJ at 1.2 uA, so the 40 pJ row holds up to
        about 1.19 uA
 

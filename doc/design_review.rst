@@ -472,3 +472,9 @@ trip benches at single corners.
      - medium
      - t_RD,low is 110 ns, 1.2 times that recovery. Fired reads recover within 45 ns.
      - recovery bench (make recovery); macro bench reads at exactly t_RD,low
+   * - 49
+     - The datasheet bounded no IBIAS pin capacitance (100 fF fails the peak and energy rows)
+       and said the 10 ns hold covers RWL's fall, true only for programmed words.
+     - medium
+     - Datasheet and README state both limits.
+     - no bench

@@ -45,7 +45,7 @@ blown fuse must exceed it to read right.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V logic and read supply, ground |
 | FSOURCE | supply | 4.2 V while programming, driven to 0 V for a read |
-| IBIAS | input | 1 uA bias reference into the pin |
+| IBIAS | input | bias reference: 1 uA from a source with compliance to VDD, such as a PMOS mirror, with at most 10 fF on the pin, source and wire together. The pin's charge enters the bias at each read start, so a larger capacitance fails the intact-fuse peak and the read energy rows. |
 | RD | input | read request and read-enable pulse |
 | SAENb | input | sense fire, falling edge, must be high when RD rises |
 | MRG | input | margin read |
@@ -62,7 +62,7 @@ Datasheet read timing (benches/hesfuse_timing.inc), which every bench keeps:
 | t_RD | 135 ns | RD high; SAENb rises with RD's fall |
 | t_RD,low | 110 ns | RD low between reads, 1.2 times the longest recovery (`make recovery`) |
 | t_mode,setup | 10 ns | MRG and DIN steady before RD rises |
-| t_mode,hold | 10 ns | MRG and DIN steady after RD falls, while RWL falls below 0.5 V |
+| t_mode,hold | 10 ns | MRG and DIN steady after RD falls; covers RWL's fall below 0.5 V with a programmed word (row mode_hold_cover). With blank bits at ss and fs, 105 C it does not. |
 
 ## Results
 
